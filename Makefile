@@ -1,0 +1,31 @@
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH ?= tclsh
+
+SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl primitives/sizes.tbl
+
+.PHONY: all test signoff clean lef
+
+all: build/primitives.stamp
+
+build/primitives.stamp: $(SOURCES)
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null > build/primitives.log 2>&1 \
+		|| { tail -n 30 build/primitives.log; exit 1; }
+	@grep '^built ' build/primitives.log
+	@touch $@
+
+# copy the built LEF views over the committed ones
+lef: all
+	cp build/lef/*.lef lef/
+
+test: all
+	$(TCLSH) tests/run.tcl
+
+signoff: all
+	signoff run signoff/primitives.toml
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,284 @@
+Design review
+=============
+
+The readout channel is one site of the dual-slope current-to-digital converter
+of *Active CMOS Sensor Array for Electrochemical Biomolecular Detection*,
+section III.B. The design review of its plan lists twelve findings, and each
+was fixed in the plan without easing any limit of the specification. The first
+table gives every finding with its severity, the case in which it fails, the
+fix, the test or run that covers it, and its status.
+
+Only the first part of the primitive library is being built at present: the
+leaf MOS units, the guard ring, the ratioed common-centroid mirrors and their
+mirror bench. The blocks that the findings concern do not exist yet, so every
+finding is open, and its status names the block and the build step whose test
+will cover it. Build steps are numbered as in *naptile architecture*, section
+Build order.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 7 27 24 18 12
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - Input pair headroom
+     - high
+     - A pfet_01v8 pair of W/L 50/2 at 1 uA needs a source-gate voltage of
+       0.98 V at tt and 1.09 V at sf_cold. With its inputs at 0.90 V a W/L
+       10/1 device conducts only 1.4 nA at sf_cold, so the tail has no
+       headroom and no integrator row can pass.
+     - The input quad is tiled from pfet_01v8_lvt units, which need 0.65 V
+       in W/L 40/2 at sf_cold, and VAGND is lowered to 0.80 V. The pfet_01v8
+       quad stays in the library as a reference size.
+     - Amplifier operating-point bench at every corner, printing the
+       source-drain voltage of the tail and the saturation margin of each
+       device, and the ``dc_gain`` and ``offset_sigma`` rows.
+     - open, arrives with ``opamp`` (build step 3, operating-point bench at
+       every corner)
+   * - Input current outside t1
+     - high
+     - The electrode current still reaches Cf in decide, t2 and idle. At
+       +50 nA against an Iref of 20 nA a net 30 nA drives VINT away at
+       6 mV/us and the comparator never flips. Below Iref the count becomes
+       t2 = IIN (t1 + t_d) / (Iref - IIN), which gives 37 counts at 6.25 nA
+       where 25 are expected. Switching IN directly would move 20 pC (Cdl
+       times 2 mV).
+     - The input buffer holds IN at VWE for the whole frame. Its unipolar
+       output (IIN plus an offset IB) and a matched IB source are steered into
+       N during t1 only and into the dump node at all other times.
+     - ``fullscale`` and ``inl`` benches with the Randles model in parallel
+       with the current source, and the 6.25 nA points compared with the hand
+       value of 25 counts.
+     - open, arrives with ``channel`` (build step 5, fullscale and inl
+       benches)
+   * - Phase margin in reset
+     - high
+     - In reset the follower drives Cdl through Rs = 275 ohm. For Cdl of
+       100 pF to 1 nF a macromodel with the budgeted currents gives 8 to 36
+       degrees, and the best point of a sweep over Cc, Ron and Rc reaches
+       44.6 degrees against the 55 degrees required.
+     - The input buffer takes the electrode out of the integrator loop. The
+       buffer loop carries the Randles load and has its own row,
+       ``input_phase_margin``, with the same 55 degree limit.
+     - ``phase_margin`` in state 0 and ``input_phase_margin`` with
+       Rs = 275 ohm and Cdl of 100 pF, 1 nF and 10 nF.
+     - open, arrives with ``opamp`` and ``inbuf`` (build step 3, loop bench)
+   * - Supply current at the bias maximum
+     - high
+     - Every branch follows the PTAT bias, which reaches 1.345 times nominal
+       at ff_hot with res low, or 1.48 times with the tc1 of the resistor. A
+       nominal budget of 6.5 uA then grows to 8.3 to 8.8 uA against the 8 uA
+       limit. The CI set paired res high with hot and res low with cold, so
+       the two effects cancelled and neither end of the bias was simulated.
+     - The nominal budget is 4.3 uA, which is 6.4 uA at the bias maximum.
+       The CI corners are tt, ss_cold with res high, ff_hot with res low,
+       sf_cold and fs_hot.
+     - ``supply_current`` row at ff_hot in CI, and the design-point script
+       printing Iref at all 11 corners and failing when the CI set lacks the
+       lowest or the highest.
+     - open, arrives with the design-point script (build step 3) and
+       ``channel`` (build step 5)
+   * - Resistor temperature coefficient
+     - medium
+     - The model card of res_xhigh_po gives a tc1 of about -2.5e-3/K, but
+       ngspice returns the same resistance at -10, 27 and 70 C. With the tc1
+       included Iref spans 13.9 to 29.7 nA, and with a 10 us reset the frame
+       margin shrinks to about 5 us.
+     - The reset phase is limited to 5 us, the frame budget is computed with
+       the tc1, and the plan and the datasheet state that the simulator omits
+       it.
+     - Frame table of the design-point script, and a note in the datasheet.
+     - open, arrives with the design-point script (build step 3) and the
+       datasheet (build step 6)
+   * - Reference selection in decide
+     - medium
+     - Iref- sinks current from N, so it raises VINT at Iref/Cf. The earlier
+       rule selected it when VINT was already above VAGND, which runs VINT
+       into the rail.
+     - VINT below VAGND selects Iref- and VINT above VAGND selects Iref+.
+       The plan, the testbenches and the Verilog model follow the same rule.
+     - Test of the Verilog model, and the ``fullscale`` bench at both
+       polarities.
+     - open, arrives with the Verilog model and ``channel`` (build step 5)
+   * - Loop bench operating point
+     - medium
+     - In integrate Cf blocks DC, so the amplifier offset times its gain sets
+       VINT. At 70 dB and 0.2 mV of offset VINT moves by 0.63 V, and the AC
+       result then describes a saturated stage.
+     - A DC servo sets the operating point in four states (reset and
+       integrate at three VINT levels). The bench fails when VINT is more
+       than 10 mV from the level of its state.
+     - ``loop`` bench printing VINT at the operating point.
+     - open, arrives with ``opamp`` (build step 3, loop bench)
+   * - Phase margin at a rising crossing
+     - medium
+     - In integrate with Rct = 1 Mohm the loop gain rises through unity near
+       0.6 Hz with a phase of +89 degrees, which a first-crossing rule reads
+       as 269 degrees. A loop without any crossing had no defined result.
+     - The margin is the smallest over every downward unity crossing, the
+       sweep starts at 0.01 Hz, and a loop with no downward crossing
+       prints -180.
+     - Hand check of the crossing near GBW x Cf / (Cf + C_N) with a margin
+       of about 90 degrees, and a case with reduced gain that must fail.
+     - open, arrives with ``opamp`` (build step 3, loop bench)
+   * - Centroid fault patch
+     - medium
+     - Every slot of a quad row holds a unit, so moving one unit by a pitch
+       overlaps its neighbour and merges two devices. The copy then fails
+       DRC and LVS before the centroid check is reached.
+     - The ``quad_off_centroid`` patch swaps one A unit with the B unit
+       beside it (ABBA becomes BABA). The copy stays clean in DRC and LVS
+       and the A centroid moves by half a pitch.
+     - Fault entry that must fail with the centroid message, and a test that
+       the patched copy is clean in DRC and LVS.
+     - open, arrives with the input quad and the layout checks (build
+       step 2)
+   * - Reference matching target
+     - medium
+     - At ss_cold the full-scale count is 267, so keeping e/2 x 267 within
+       1 LSB allows a mismatch e of 0.75 % at most before any other term. At
+       20 nA and a 0.9 V drain, single 1/20 um nfet outputs differ from their
+       diode by +1.8 to +2.4 %, and four-unit series stacks by +0.4 to
+       +0.5 %.
+     - Systematic target of 0.5 % at every corner of the full set. Both
+       chains have the same number of mirror stages, the output drains are
+       held at the diode voltage, and the outputs are tiled from series
+       stacks of long units. The random part of all stages together stays
+       within the 1.5 % sigma of ``iref_sigma``.
+     - ``iref`` bench printing e at every corner of the full set, and a hand
+       check of (e/2) x N_FS against the ``inl`` bench at ss_cold.
+     - open, arrives with ``refs`` (build step 4), whose outputs need series
+       stacks of long units in the ratioed mirror
+   * - CI time budget
+     - medium
+     - The budget counted only the 8.5 ms of the INL bench. The fullscale
+       and supply runs and the ``feedback_quarter`` fault add 6 ms, and at
+       100 to 200 s per simulated ms for about 110 MOS with parasitics the
+       total is 25 to 50 minutes of simulation.
+     - The supply row shares the fullscale runs and every INL frame ends at
+       the comparator flip. The first extracted run time of every bench is
+       recorded, and a bench is shortened before any corner is dropped.
+     - Run times kept with the short run reports at build step 5.
+     - open, arrives with ``channel`` (build step 5)
+   * - Swing at the capacitor corner
+     - medium
+     - At cap low Cf is about 4.47 pF, so the full-scale current swings VINT
+       by 0.447 V instead of 0.40 V.
+     - The output range is VAGND plus and minus 0.45 V (0.35 to 1.25 V), and
+       the linear range of the amplifier is sized for it.
+     - ``fullscale`` bench at ff_hot, which carries cap low.
+     - open, arrives with the MiM array (build step 2) and ``channel`` (build
+       step 5)
+
+Open questions
+--------------
+
+Two points of the design review have no demonstrated failure. They stay open
+until the row that measures them exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 24 16
+
+   * - question
+     - what is known
+     - row or bench that will show it
+     - status
+   * - Input buffer noise
+     - The voltage noise of the input buffer acts across Cdl and therefore
+       appears as input current noise. Its size is not known yet.
+     - ``noise`` stretch row (``noise.in_pa_rms``)
+     - open, arrives with ``channel`` (build step 6, noise row)
+   * - Input buffer loop stability
+     - With the common-gate device alone in the forward path the loop has a
+       pole at gm/Cdl, about 20 Hz at 100 nA and 10 nF, and almost no margin
+       against a single-pole amplifier. The plan therefore uses a
+       single-stage buffer amplifier of moderate gain whose own pole lies
+       well above crossover. The design review gives at least 64 degrees
+       for a macromodel of that loop (gain 30 to 100, pole at 0.3 to 1 MHz,
+       common-gate current 50 to 150 nA, all 12 Randles cases), and no real
+       design has been computed.
+     - ``input_phase_margin`` row of the ``loop`` bench
+     - open, arrives with ``inbuf`` (build step 3, loop bench)
+
+Cases found by reading the plan
+-------------------------------
+
+The five cases below were found by a second reading of the plan and the
+specification. None of them has been simulated here, and a case may prove
+wrong once its block exists. Each concerns a block that is not built, so its
+rule goes into the description of that block and the case waits on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 42 28 16
+
+   * - case
+     - what the plan allows
+     - suggested direction
+     - status
+   * - Reference mismatch and INL
+     - The plan lets the random mismatch of both reference chains reach
+       1.5 % sigma, and a mismatch e costs e/2 of the full-scale count. A
+       one-sigma part then has 1.5 LSB of INL at tt (200 counts), and about
+       half of all parts exceed the 1 % that 1 LSB allows (0.75 % at
+       ss_cold). The ``inl`` row runs without mismatch and ``iref_sigma``
+       passes at 1.5 %, so no row shows it.
+     - A target of about 0.25 % sigma for the summed chains, mirrors and
+       area sized for it, and INL over mismatch samples reported by
+       ``make mc``.
+     - not built yet; on the pending list as
+       ``naptile:case:iref_mismatch_inl``
+   * - Input buffer settling
+     - At tt with IB = 100 nA, buffer gain 30, Cdl = 10 nF and Rs = 275 ohm,
+       a step of the electrode current from -50 to +50 nA moves IN by
+       1.3 mV, which is 13 pC on Cdl against the 2 pC of one conversion. With
+       about 24 kohm of input resistance the time constant is near 240 us,
+       so one frame later the current is still about 20 nA (80 counts) off.
+     - Size IB (about 300 nA) and the buffer gain together for settling
+       within one frame at 10 nF, add a bench with a full-scale step between
+       frames, and rebudget the IB mismatch.
+     - not built yet; on the pending list as
+       ``naptile:case:inbuf_settling``
+   * - Buffer gain and INL through Rct
+     - The ``inl`` bench places Rct = 1 Mohm from IN to VWE, so any movement
+       of IN diverts input current. At ss_cold with res high (IB = 75 nA)
+       the logarithmic gate-source voltage of the common-gate device lies
+       9.1 mV off the endpoint line at mid-scale, which a gain of 30 turns
+       into 0.30 nA in Rct, or 1.6 LSB (0.5 LSB at a gain of 100).
+     - Derive the buffer gain and IB from an INL share of about 0.2 LSB at
+       ss_cold, where raising IB reduces the curvature fastest. Check it at
+       build step 3 with a DC sweep of ``inbuf`` and Rct = 1 Mohm.
+     - not built yet; on the pending list as
+       ``naptile:case:inbuf_gain_inl``
+   * - PBIAS supply difference
+     - PBIAS is made on VDDB, but the Iref+ device has its source on VDD, so
+       any difference between the two supplies adds to its source-gate
+       voltage while Iref- is unaffected. With gm/ID of about 10 per volt at
+       20 nA, 1 mV moves Iref+ by at least 1 %, or 1.3 LSB of INL at
+       ss_cold, and 16 channels at 6.4 uA through 10 ohm of wiring already
+       drop 1 mV.
+     - Distribute a bias current instead of the PBIAS voltage, place the
+       pMOS diode that makes the gate line inside ``channel`` on VDD, and
+       keep equal stage counts in both references.
+     - not built yet; on the pending list as
+       ``naptile:case:pbias_supply``
+   * - Input phase margin at full-scale current
+     - The ``loop`` bench sets no electrode current, although the crossover
+       of the input loop follows the gm of the common-gate device. At
+       ss_cold (IB = 75 nA) an input of -50 nA raises that current to 125 nA
+       and its gm by 1.67 times, so with Cdl = 100 pF, Rs = 275 ohm and a
+       buffer pole that gives 55 degrees at zero current the margin falls to
+       about 45 degrees.
+     - Run every point of the ``loop`` bench at electrode currents of -50, 0
+       and +50 nA and print the smallest input phase margin.
+     - not built yet; on the pending list as
+       ``naptile:case:input_pm_fullscale``

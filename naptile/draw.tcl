@@ -1,0 +1,67 @@
+# painting helpers; coordinates are integer nm on the 5 nm grid
+
+namespace eval naptile {
+    variable made {}
+}
+
+# leaf cells are drawn once in a session and then reused
+proc naptile::drawn {name} {
+    variable made
+    if {$name in $made} {
+        return 1
+    }
+    lappend made $name
+    return 0
+}
+
+proc naptile::iu {nm} {
+    variable grid
+    if {$nm % $grid != 0} {
+        error "coordinate $nm nm is off the $grid nm grid"
+    }
+    return [expr {$nm / $grid}]
+}
+
+proc naptile::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+proc naptile::erase_rect {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    erase $layer
+}
+
+proc naptile::newcell {name} {
+    load $name -silent
+    select top cell
+    erase *
+    foreach instance [cellname list childinst $name] {
+        select cell $instance
+        delete
+    }
+    box values 0 0 0 0
+}
+
+proc naptile::place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [iu $x] [iu $y]
+}
+
+# a port on metal; index fixes the order of the subcircuit pins
+proc naptile::pin {name layer x1 y1 x2 y2 index {use signal}} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    label $name c $layer
+    port $name make $index
+    port $name use $use
+    port $name class inout
+}
+
+proc naptile::finish {name} {
+    select top cell
+    property FIXED_BBOX [box values]
+    save $name
+}

@@ -1,0 +1,1 @@
+package ifneeded naptile 0.1 [list source [file join $dir naptile.tcl]]

@@ -1,0 +1,46 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/build.tcl
+# builds every primitive of the size table into build/
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root naptile]
+package require naptile
+units internal
+snap internal
+drc off
+
+proc build {root} {
+    set plan [naptile::plan [file join $root primitives sizes.tbl]]
+
+    set build [file join $root build]
+    naptile::schematics $plan [file join $build spice]
+    foreach folder {mag gds lef} {
+        file mkdir [file join $build $folder]
+    }
+    cd [file join $build mag]
+
+    dict for {cell row} $plan {
+        set pattern [dict get $row pattern]
+        naptile::mirror::build $cell $row $pattern
+        load $cell
+        select top cell
+        drc on
+        drc check
+        drc catchup
+        set count [drc count total]
+        drc off
+        if {$count ne "" && $count != 0} {
+            puts stderr "build: $cell has $count magic drc errors"
+            exit 1
+        }
+        gds write [file join $build gds $cell.gds]
+        lef write [file join $build lef $cell.lef]
+        puts "built $cell ([join $pattern /])"
+    }
+}
+
+# magic would stay at its prompt after an error, so leave with a status
+if {[catch {build $root} message]} {
+    puts stderr "build: $message"
+    exit 1
+}
+quit -noprompt

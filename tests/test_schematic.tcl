@@ -1,0 +1,67 @@
+# schematic writer
+
+# devices of a netlist as dicts of name, drain, gate, source, body, model, w, l
+proc t::devices {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            lassign $line name d g s b model w l
+            regsub {^W=} $w "" w
+            regsub {^L=} $l "" l
+            lappend found [dict create name $name d $d g $g s $s b $b model $model w $w l $l]
+        }
+    }
+    return $found
+}
+
+set t::plan [naptile::plan primitives/sizes.tbl]
+
+dict for {cell row} $t::plan {
+    t::check "schematic: $cell devices and connections" [list apply {{cell row} {
+        set text [naptile::schematic::mirror $cell $row [dict get $row pattern]]
+        set stack [dict get $row stack]
+        set pattern [dict get $row pattern]
+        set na [naptile::count $pattern A]
+        set nb [naptile::count $pattern B]
+        set rail [expr {[string match nfet* [dict get $row device]] ? "VSS" : "VDD"}]
+        set devices [t::devices $text]
+
+        t::expect {[regexp -line "^\\.subckt $cell IN OUT $rail\$" $text]} "port line"
+        set units [expr {$na + $nb + 2 * [llength $pattern]}]
+        t::expect {[llength $devices] == $units * $stack} \
+            "[llength $devices] devices, expected $units units of $stack"
+
+        set tops [dict create IN 0 OUT 0 $rail 0]
+        foreach device $devices {
+            t::expect {[dict get $device model] eq "sky130_fd_pr__[dict get $row device]"} "model"
+            t::expect {[dict get $device b] eq $rail} "body of [dict get $device name]"
+            t::expect {[dict get $device w] == [dict get $row w] && [dict get $device l] == [dict get $row l]} "size"
+            set name [dict get $device name]
+            if {[string match *_1 $name]} {
+                t::expect {[dict get $device s] eq $rail} "source of $name"
+            }
+            if {[string match *_$stack $name]} {
+                dict incr tops [dict get $device d]
+                set gate [expr {[dict get $device d] eq $rail ? $rail : "IN"}]
+                t::expect {[dict get $device g] eq $gate} "gate of $name"
+            }
+        }
+        t::expect {[dict get $tops IN] == $na && [dict get $tops OUT] == $nb} \
+            "drains: $tops, expected $na on IN and $nb on OUT"
+        t::expect {[dict get $tops $rail] == 2 * [llength $pattern]} "dummies: $tops"
+    }} $cell $row]
+}
+
+# by hand: 1:4 tiles as BBABB, 7 stacks of 4 with the one on IN in slot 3
+t::check "schematic: mirror_n1to4 by hand" {
+    set row [dict get $t::plan mirror_n1to4]
+    set devices [t::devices [naptile::schematic::mirror mirror_n1to4 $row BBABB]]
+    t::expect {[llength $devices] == 28} "[llength $devices] devices"
+    set drains {}
+    foreach device $devices {
+        if {[string match *_4 [dict get $device name]]} {
+            lappend drains [dict get $device d]
+        }
+    }
+    t::expect {$drains eq {VSS OUT OUT IN OUT OUT VSS}} "top drains $drains"
+}

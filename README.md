@@ -1,0 +1,53 @@
+# naptile
+
+    make         # every layout, schematic netlist and LEF of the library, into build/
+    make test    # the project's own tests
+
+naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`). Small leaf cells, painted box by box by the package's own procedures, are tiled into parameterised analog primitives. The primitives will in turn build one readout channel of the dual-slope current-to-digital converter of "Active CMOS Sensor Array for Electrochemical Biomolecular Detection" (section III.B).
+
+## Tools
+
+The build needs Magic, ngspice and tclsh 8.6. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF OPEN` today, because the rows listed in `signoff/pending` are not built yet.
+
+    signoff run signoff/primitives.toml
+    signoff run signoff/channel.toml
+
+`.ci/run` builds, runs the tests, runs both sign-off configurations whole and prints `signoff/pending`.
+
+## Library
+
+| cell | content |
+|---|---|
+| `mirror_n1to1`, `mirror_p1to1` | 1:1 mirror tiled as 2:2, pattern ABBA |
+| `mirror_n1to4`, `mirror_p1to4` | 1:4 mirror, pattern BBABB |
+| `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
+
+A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
+
+The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The 5 um gate keeps every diffusion point within 15 um of the ring (latch-up rules LU.2 and LU.3), which an 8 um gate did not. The reader refuses a W or L off the 0.005 um grid or below the device's smallest size, zero units, a garbled row and a kit other than sky130A, before anything is written.
+
+The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances.
+
+## Layout
+
+| layer | use |
+|---|---|
+| poly | gates of a stack, joined across the gaps between active units and taken up by a spine in each gap |
+| li1 | source rail of the row, drain and gate contacts, dummy shorts |
+| met1 | guard ring, drain and gate stubs |
+| met2 | the IN and OUT tracks above the row, with the port labels |
+
+The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
+
+## Files
+
+| path | content |
+|---|---|
+| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror |
+| `primitives/` | reference size table and the Magic build script |
+| `benches/` | ngspice decks, one for each bench of the specification |
+| `lef/` | committed LEF views, equal to the built ones |
+| `signoff/` | sign-off configurations, the locked limits and corners, the pending list |
+| `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
+| `doc/` | design review table |
+| `runs/` | short reports of runs, each naming its command and commit |
