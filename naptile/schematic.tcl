@@ -27,8 +27,8 @@ proc naptile::schematic::stack {prefix drain gate rail body device w l stack} {
     return $lines
 }
 
-# mirror: IN is the diode (group A), OUT the output (group B), one dummy stack
-# at both ends of every row with every terminal on the rail
+# mirror: IN is the diode (group A), OUT the output (group B), and a dummy stack
+# at both ends of every row with its gates and both ends on the rail
 proc naptile::schematic::mirror {cell row pattern} {
     set device [dict get $row device]
     set rail [rail $device]
