@@ -154,8 +154,12 @@ Findings
        within the 1.5 % sigma of ``iref_sigma``.
      - ``iref`` bench printing e at every corner of the full set, and a hand
        check of (e/2) x N_FS against the ``inl`` bench at ss_cold.
-     - open, arrives with ``refs`` (build step 4), whose outputs need series
-       stacks of long units in the ratioed mirror
+     - open, arrives with ``refs`` (build step 4). The library mirrors are
+       already tiled from series stacks (four 1/5 um gates a unit), and
+       their drains are held at the diode voltage in the ``mirrors`` bench.
+       The output of ``mirror_n1to4`` has 1.77 % sigma in 40 samples at tt
+       (``signoff run signoff/primitives.toml`` at commit bef8caa), so the
+       reference outputs need larger stacks than this reference size
    * - CI time budget
      - medium
      - The budget counted only the 8.5 ms of the INL bench. The fullscale
@@ -212,10 +216,13 @@ Cases found by reading the plan
 -------------------------------
 
 The five cases below were found by a second reading of the plan and the
-specification. None of them has been simulated here, and a case may prove
-wrong once its block exists. Each concerns a block that is not built, so its
-rule goes into the description of that block and the case waits on the
-pending list.
+specification. Each concerns a block that is not built, so its rule is written
+into the description of that block in the block rules (``doc/blocks.rst``)
+and the case is named in the reason of the pending row that the block will
+close. The pending list cannot take rows of its own for them, because the
+locked list is its ceiling. Only the supply sensitivity of case 4 could be
+simulated with what exists today. The other cases rest on the hand figures of
+the second reading and have not been simulated here.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +242,8 @@ pending list.
      - A target of about 0.25 % sigma for the summed chains, mirrors and
        area sized for it, and INL over mismatch samples reported by
        ``make mc``.
-     - not built yet; on the pending list as
-       ``naptile:case:iref_mismatch_inl``
+     - open, not built yet (``refs``), named under
+       ``channel:spec:iref_sigma`` on the pending list
    * - Input buffer settling
      - At tt with IB = 100 nA, buffer gain 30, Cdl = 10 nF and Rs = 275 ohm,
        a step of the electrode current from -50 to +50 nA moves IN by
@@ -246,8 +253,8 @@ pending list.
      - Size IB (about 300 nA) and the buffer gain together for settling
        within one frame at 10 nF, add a bench with a full-scale step between
        frames, and rebudget the IB mismatch.
-     - not built yet; on the pending list as
-       ``naptile:case:inbuf_settling``
+     - open, not built yet (``inbuf``), named under ``channel:spec:inl``
+       on the pending list
    * - Buffer gain and INL through Rct
      - The ``inl`` bench places Rct = 1 Mohm from IN to VWE, so any movement
        of IN diverts input current. At ss_cold with res high (IB = 75 nA)
@@ -257,20 +264,25 @@ pending list.
      - Derive the buffer gain and IB from an INL share of about 0.2 LSB at
        ss_cold, where raising IB reduces the curvature fastest. Check it at
        build step 3 with a DC sweep of ``inbuf`` and Rct = 1 Mohm.
-     - not built yet; on the pending list as
-       ``naptile:case:inbuf_gain_inl``
+     - open, not built yet (``inbuf``), named under ``channel:spec:inl``
+       on the pending list
    * - PBIAS supply difference
      - PBIAS is made on VDDB, but the Iref+ device has its source on VDD, so
        any difference between the two supplies adds to its source-gate
        voltage while Iref- is unaffected. With gm/ID of about 10 per volt at
        20 nA, 1 mV moves Iref+ by at least 1 %, or 1.3 LSB of INL at
        ss_cold, and 16 channels at 6.4 uA through 10 ohm of wiring already
-       drop 1 mV.
+       drop 1 mV. Two ``mirror_p1to1`` cells at 20 nA a unit, the output
+       sources 1 mV above the diode's supply and the drains at 0.9 V, move
+       the output by 1.12 % (fs_hot) to 1.36 % (sf_cold) per mV over the CI
+       corners, from ``sh runs/pbias_supply.sh`` at commit fc9d69f on the
+       schematic netlists. That is 1.8 LSB at ss_cold for 1 mV, so the case
+       holds.
      - Distribute a bias current instead of the PBIAS voltage, place the
        pMOS diode that makes the gate line inside ``channel`` on VDD, and
        keep equal stage counts in both references.
-     - not built yet; on the pending list as
-       ``naptile:case:pbias_supply``
+     - open, sensitivity simulated, fix not built yet (``bias``, ``refs``),
+       named under ``channel:spec:iref_match`` on the pending list
    * - Input phase margin at full-scale current
      - The ``loop`` bench sets no electrode current, although the crossover
        of the input loop follows the gm of the common-gate device. At
@@ -280,5 +292,5 @@ pending list.
        about 45 degrees.
      - Run every point of the ``loop`` bench at electrode currents of -50, 0
        and +50 nA and print the smallest input phase margin.
-     - not built yet; on the pending list as
-       ``naptile:case:input_pm_fullscale``
+     - open, not built yet (``inbuf``, ``loop`` bench), named under
+       ``channel:spec:input_phase_margin`` on the pending list
