@@ -56,6 +56,14 @@ proc naptile::schematic::mirror {cell row pattern} {
     return [join $lines \n]\n
 }
 
+# single unit with its body as a port
+proc naptile::schematic::device {cell row} {
+    set lines [list "* $cell: one unit of [dict get $row stack] series gates" ".subckt $cell D G S B"]
+    lappend lines {*}[stack u D G S B [dict get $row device] [dict get $row w] [dict get $row l] [dict get $row stack]]
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
 proc naptile::schematic::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -65,7 +73,11 @@ proc naptile::schematic::write {path text} {
 proc naptile::schematics {plan folder} {
     file mkdir $folder
     dict for {cell row} $plan {
-        schematic::write [file join $folder $cell.spice] \
-            [schematic::mirror $cell $row [dict get $row pattern]]
+        if {[dict get $row kind] eq "device"} {
+            set text [schematic::device $cell $row]
+        } else {
+            set text [schematic::mirror $cell $row [dict get $row pattern]]
+        }
+        schematic::write [file join $folder $cell.spice] $text
     }
 }

@@ -3,7 +3,7 @@
 namespace eval naptile::sizes {
     variable kits {sky130A}
     variable columns {cell kind device w l stack ratio rows iunit}
-    variable kinds {mirror}
+    variable kinds {mirror device}
     # smallest drawn W and L of each device, um
     variable smallest {
         nfet_01v8     {0.42 0.15}
@@ -75,12 +75,19 @@ proc naptile::sizes::entry {where fields} {
             fail $where "$key '$value' is not a whole number of at least 1"
         }
     }
+    # a single device has no ratio and one unit
+    if {[dict get $row kind] eq "device"} {
+        if {[dict get $row ratio] ne "-" || [dict get $row rows] != 1} {
+            fail $where "a device row takes ratio - and 1 row"
+        }
+        dict set row ratio 1:0
+    }
     if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
         fail $where "ratio '[dict get $row ratio]' is not written as A:B"
     }
     set a [scan $a %d]
     set b [scan $b %d]
-    if {$a == 0 || $b == 0} {
+    if {$a == 0 || ($b == 0 && [dict get $row kind] ne "device")} {
         fail $where "ratio [dict get $row ratio] has zero units on one side"
     }
     dict set row a $a
@@ -149,6 +156,10 @@ proc naptile::sizes::read {path} {
 proc naptile::plan {path} {
     set table [sizes::read $path]
     dict for {cell row} $table {
+        if {[dict get $row kind] eq "device"} {
+            dict set table $cell pattern A
+            continue
+        }
         if {[catch {balance [dict get $row a] [dict get $row b] [dict get $row rows]} pattern]} {
             error "size table $path: $cell: $pattern"
         }

@@ -6,6 +6,7 @@ lappend auto_path [file join $root naptile]
 package require naptile
 units internal
 snap internal
+drc style drc(full)
 drc off
 
 proc build {root} {
@@ -20,18 +21,27 @@ proc build {root} {
 
     dict for {cell row} $plan {
         set pattern [dict get $row pattern]
-        naptile::mirror::build $cell $row $pattern
+        if {[dict get $row kind] eq "device"} {
+            naptile::device::build $cell $row
+        } else {
+            naptile::mirror::build $cell $row $pattern
+        }
+        # leaf cells alone break the latch-up rules, so check the flattened cell in context
         load $cell
+        flatten ${cell}_flat
+        load ${cell}_flat
         select top cell
         drc on
         drc check
         drc catchup
-        set count [drc count total]
+        set count [drc listall count total]
+        set why [drc listall why]
         drc off
-        if {$count ne "" && $count != 0} {
-            puts stderr "build: $cell has $count magic drc errors"
-            exit 1
+        if {![string is integer -strict $count] || $count != 0} {
+            error "$cell has $count magic drc errors: $why"
         }
+        load $cell
+        cellname delete ${cell}_flat
         gds write [file join $build gds $cell.gds]
         lef write [file join $build lef $cell.lef]
         puts "built $cell ([join $pattern /])"

@@ -17,6 +17,9 @@ proc t::devices {text} {
 set t::plan [naptile::plan primitives/sizes.tbl]
 
 dict for {cell row} $t::plan {
+    if {[dict get $row kind] ne "mirror"} {
+        continue
+    }
     t::check "schematic: $cell devices and connections" [list apply {{cell row} {
         set text [naptile::schematic::mirror $cell $row [dict get $row pattern]]
         set stack [dict get $row stack]
@@ -64,4 +67,16 @@ t::check "schematic: mirror_n1to4 by hand" {
         }
     }
     t::expect {$drains eq {VSS OUT OUT IN OUT OUT VSS}} "top drains $drains"
+}
+
+t::check "schematic: device_n is one stack from S to D with its body as a port" {
+    set row [dict get $t::plan device_n]
+    set text [naptile::schematic::device device_n $row]
+    t::expect {[regexp -line {^\.subckt device_n D G S B$} $text]} "port line"
+    set devices [t::devices $text]
+    t::expect {[llength $devices] == 4} "[llength $devices] devices"
+    t::expect {[dict get [lindex $devices 0] s] eq "S" && [dict get [lindex $devices end] d] eq "D"} "stack ends"
+    foreach device $devices {
+        t::expect {[dict get $device g] eq "G" && [dict get $device b] eq "B"} "gate and body of [dict get $device name]"
+    }
 }

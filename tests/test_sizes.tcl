@@ -8,7 +8,7 @@ set t::good "mirror_x mirror nfet_01v8 1.0 5.0 4 1:4 1 20n"
 
 t::check "sizes: the reference table reads" {
     set table [naptile::sizes::read primitives/sizes.tbl]
-    t::expect {[dict size $table] == 6} "[dict size $table] cells"
+    t::expect {[dict size $table] == 8} "[dict size $table] cells"
     t::expect {[dict get $table mirror_n3to5 a] == 3 && [dict get $table mirror_n3to5 b] == 5} "ratio"
     t::expect {[dict get $table mirror_p1to1 l_nm] == 5000} "l in nm"
 }
@@ -31,6 +31,9 @@ foreach {name row pattern} {
     "garbled width"          "mirror_x mirror nfet_01v8 1,0 5.0 4 1:4 1 20n" "*W '1,0' is not a number*"
     "garbled ratio"          "mirror_x mirror nfet_01v8 1.0 5.0 4 1/4 1 20n" "*ratio '1/4' is not written as A:B*"
     "garbled current"        "mirror_x mirror nfet_01v8 1.0 5.0 4 1:4 1 20x" "*unit current '20x'*"
+    "device with a ratio"    "device_x device nfet_01v8 1.0 5.0 4 1:1 1 20n" "*a device row takes ratio - and 1 row*"
+    "device in 2 rows"       "device_x device nfet_01v8 1.0 5.0 4 - 2 20n" "*a device row takes ratio - and 1 row*"
+    "mirror without a ratio" "mirror_x mirror nfet_01v8 1.0 5.0 4 - 1 20n" "*ratio '-' is not written as A:B*"
     "unknown device"         "mirror_x mirror nfet_99v9 1.0 5.0 4 1:4 1 20n" "*device 'nfet_99v9'*"
 } {
     t::check "sizes: $name is refused" [list t::refuses \

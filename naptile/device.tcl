@@ -1,0 +1,69 @@
+# one unit inside its own guard ring, for device characterisation
+
+namespace eval naptile::device {
+    variable outer 450
+    variable ring_margin 500
+    variable via_row 290
+    variable pad 600
+}
+
+proc naptile::device::build {cell row} {
+    variable outer
+    variable ring_margin
+    variable via_row
+    variable pad
+
+    set device [dict get $row device]
+    set w [dict get $row w_nm]
+    set l [dict get $row l_nm]
+    set stack [dict get $row stack]
+    set pfet [string match pfet* $device]
+    set ring_type [expr {$pfet ? "ntap" : "ptap"}]
+    set spine $naptile::mirror::spine
+    set endcap $naptile::leaf::endcap
+
+    set unit [naptile::mirror::unit_name $row]
+    naptile::leaf::mos $unit $device $w $l $stack
+    naptile::ring::pieces $ring_type
+    naptile::newcell $cell
+    naptile::place $unit 0 0
+
+    set height [naptile::leaf::height $l $stack]
+    set gates [naptile::leaf::gate_rows $l $stack]
+    set contact_y [expr {$height + $via_row}]
+    set top [expr {$contact_y + 230 + $pad}]
+    set bottom [expr {-20 - $pad}]
+
+    # gate spine on the left, pad above
+    set gx [expr {-$outer + $spine / 2}]
+    foreach y $gates {
+        naptile::rect poly -$outer $y -$endcap [expr {$y + $l}]
+    }
+    naptile::rect poly [expr {$gx - $spine / 2}] [lindex $gates 0] [expr {$gx + $spine / 2}] $contact_y
+    naptile::mirror::gate_contact $gx $contact_y
+    naptile::rect metal1 [expr {$gx - 130}] [expr {$contact_y - 60}] [expr {$gx + 130}] $top
+
+    # drain pad above, source pad below
+    set dx [expr {$w / 2}]
+    naptile::rect locali [expr {$dx - 130}] [expr {$height - 100}] [expr {$dx + 130}] [expr {$contact_y + 250}]
+    naptile::rect mcon [expr {$dx - 85}] $contact_y [expr {$dx + 85}] [expr {$contact_y + 170}]
+    naptile::rect metal1 [expr {$dx - 130}] [expr {$contact_y - 60}] [expr {$dx + 130}] $top
+    naptile::rect locali [expr {$dx - 130}] $bottom [expr {$dx + 130}] 310
+    naptile::rect mcon [expr {$dx - 85}] [expr {$bottom + 60}] [expr {$dx + 85}] [expr {$bottom + 230}]
+    naptile::rect metal1 [expr {$dx - 300}] $bottom [expr {$dx + 300}] [expr {$bottom + 290}]
+
+    set edges [naptile::ring::around $ring_type [expr {-$outer - $ring_margin}] \
+        [expr {$bottom - $ring_margin}] [expr {$w + $ring_margin}] [expr {$top + $ring_margin}]]
+    lassign $edges ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
+    if {$pfet} {
+        naptile::rect nwell [expr {$ox1 - 250}] [expr {$oy1 - 250}] [expr {$ox2 + 250}] [expr {$oy2 + 250}]
+    }
+
+    naptile::pin D metal1 [expr {$dx - 130}] [expr {$top - 300}] [expr {$dx + 130}] $top 1
+    naptile::pin G metal1 [expr {$gx - 130}] [expr {$top - 300}] [expr {$gx + 130}] $top 2
+    naptile::pin S metal1 [expr {$dx - 300}] $bottom [expr {$dx + 300}] [expr {$bottom + 290}] 3
+    naptile::rect metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
+    naptile::pin B metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}] 4
+    naptile::finish $cell
+    return $cell
+}

@@ -21,6 +21,7 @@ The build needs Magic, ngspice and tclsh 8.6. Sign-off needs `signoff`, which ru
 | `mirror_n1to1`, `mirror_p1to1` | 1:1 mirror tiled as 2:2, pattern ABBA |
 | `mirror_n1to4`, `mirror_p1to4` | 1:4 mirror, pattern BBABB |
 | `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
+| `device_n`, `device_p` | one unit alone in its guard ring, ports D, G, S and B, for device characterisation |
 
 A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
 
@@ -38,6 +39,8 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 | met2 | the IN and OUT tracks above the row, with the port labels |
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
+
+The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build.
 
 ## Files
 
