@@ -13,18 +13,14 @@ proc naptile::device::build {cell row} {
     variable via_row
     variable pad
 
-    set device [dict get $row device]
     set w [dict get $row w_nm]
     set l [dict get $row l_nm]
     set stack [dict get $row stack]
-    set pfet [string match pfet* $device]
-    set ring_type [expr {$pfet ? "ntap" : "ptap"}]
+    set pfet [string match pfet* [dict get $row device]]
     set spine $naptile::mirror::spine
     set endcap $naptile::leaf::endcap
 
-    set unit [naptile::mirror::unit_name $row]
-    naptile::leaf::mos $unit $device $w $l $stack
-    naptile::ring::pieces $ring_type
+    lassign [naptile::leaf::prepare $row] unit ring_type
     naptile::newcell $cell
     naptile::place $unit 0 0
 

@@ -82,3 +82,14 @@ proc naptile::leaf::mos {name device w l stack} {
     naptile::finish $name
     return $name
 }
+
+# unit and ring pieces of a size-table row, drawn once; returns the unit's
+# name and the ring type that ties its body
+proc naptile::leaf::prepare {row} {
+    set device [dict get $row device]
+    set unit unit_${device}_w[dict get $row w_nm]_l[dict get $row l_nm]_s[dict get $row stack]
+    mos $unit $device [dict get $row w_nm] [dict get $row l_nm] [dict get $row stack]
+    set ring_type [expr {[string match pfet* $device] ? "ntap" : "ptap"}]
+    naptile::ring::pieces $ring_type
+    return [list $unit $ring_type]
+}

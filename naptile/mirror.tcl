@@ -12,10 +12,6 @@ namespace eval naptile::mirror {
     variable track_gap 300
 }
 
-proc naptile::mirror::unit_name {row} {
-    return unit_[dict get $row device]_w[dict get $row w_nm]_l[dict get $row l_nm]_s[dict get $row stack]
-}
-
 # poly contact with its local interconnect and mcon, centred on x, bottom at y
 proc naptile::mirror::gate_contact {x y} {
     naptile::rect poly [expr {$x - 135}] [expr {$y - 80}] [expr {$x + 135}] [expr {$y + 250}]
@@ -42,15 +38,12 @@ proc naptile::mirror::build {cell row pattern} {
     set l [dict get $row l_nm]
     set stack [dict get $row stack]
     set pfet [string match pfet* $device]
-    set ring_type [expr {$pfet ? "ntap" : "ptap"}]
     set rail_name [expr {$pfet ? "VDD" : "VSS"}]
     if {[llength $pattern] != 1} {
         error "mirror $cell: only one-row patterns are tiled, not $pattern"
     }
 
-    set unit [unit_name $row]
-    naptile::leaf::mos $unit $device $w $l $stack
-    naptile::ring::pieces $ring_type
+    lassign [naptile::leaf::prepare $row] unit ring_type
     naptile::newcell $cell
 
     set slots [list D {*}[split [lindex $pattern 0] ""] D]
