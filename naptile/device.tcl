@@ -16,7 +16,6 @@ proc naptile::device::build {cell row} {
     set w [dict get $row w_nm]
     set l [dict get $row l_nm]
     set stack [dict get $row stack]
-    set pfet [string match pfet* [dict get $row device]]
     set spine $naptile::mirror::spine
     set endcap $naptile::leaf::endcap
 
@@ -41,8 +40,7 @@ proc naptile::device::build {cell row} {
 
     # drain pad above, source pad below
     set dx [expr {$w / 2}]
-    naptile::rect locali [expr {$dx - 130}] [expr {$height - 100}] [expr {$dx + 130}] [expr {$contact_y + 250}]
-    naptile::rect mcon [expr {$dx - 85}] $contact_y [expr {$dx + 85}] [expr {$contact_y + 170}]
+    naptile::mirror::drain_contact $dx $height $contact_y
     naptile::rect metal1 [expr {$dx - 130}] [expr {$contact_y - 60}] [expr {$dx + 130}] $top
     naptile::rect locali [expr {$dx - 130}] $bottom [expr {$dx + 130}] 310
     naptile::rect mcon [expr {$dx - 85}] [expr {$bottom + 60}] [expr {$dx + 85}] [expr {$bottom + 230}]
@@ -50,16 +48,11 @@ proc naptile::device::build {cell row} {
 
     set edges [naptile::ring::around $ring_type [expr {-$outer - $ring_margin}] \
         [expr {$bottom - $ring_margin}] [expr {$w + $ring_margin}] [expr {$top + $ring_margin}]]
-    lassign $edges ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
-    if {$pfet} {
-        naptile::rect nwell [expr {$ox1 - 250}] [expr {$oy1 - 250}] [expr {$ox2 + 250}] [expr {$oy2 + 250}]
-    }
 
     naptile::pin D metal1 [expr {$dx - 130}] [expr {$top - 300}] [expr {$dx + 130}] $top 1
     naptile::pin G metal1 [expr {$gx - 130}] [expr {$top - 300}] [expr {$gx + 130}] $top 2
     naptile::pin S metal1 [expr {$dx - 300}] $bottom [expr {$dx + 300}] [expr {$bottom + 290}] 3
-    naptile::rect metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
-    naptile::pin B metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}] 4
+    naptile::ring::port $ring_type $edges B 4
     naptile::finish $cell
     return $cell
 }

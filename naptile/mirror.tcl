@@ -20,6 +20,12 @@ proc naptile::mirror::gate_contact {x y} {
     naptile::rect mcon [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
 }
 
+# drain contact of a unit taken up to an mcon at y, centred on x
+proc naptile::mirror::drain_contact {x height y} {
+    naptile::rect locali [expr {$x - 130}] [expr {$height - 100}] [expr {$x + 130}] [expr {$y + 250}]
+    naptile::rect mcon [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
+}
+
 proc naptile::mirror::via {x y} {
     naptile::rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
@@ -101,8 +107,7 @@ proc naptile::mirror::build {cell row pattern} {
     set stubs {}
     for {set i 1} {$i < $last} {incr i} {
         set x [expr {$i * $pitch + $w / 2}]
-        naptile::rect locali [expr {$x - 130}] [expr {$height - 100}] [expr {$x + 130}] [expr {$contact_y + 250}]
-        naptile::rect mcon [expr {$x - 85}] $contact_y [expr {$x + 85}] [expr {$contact_y + 170}]
+        drain_contact $x $height $contact_y
         lappend stubs $x [expr {[lindex $slots $i] eq "A" ? $in_y : $out_y}]
     }
     foreach x $gate_x {
@@ -134,16 +139,11 @@ proc naptile::mirror::build {cell row pattern} {
             naptile::rect metal1 [expr {$x - 130}] [expr {$contact_y - 60}] [expr {$ix2 + 100}] [expr {$contact_y + 230}]
         }
     }
-    if {$pfet} {
-        naptile::rect nwell [expr {$ox1 - 250}] [expr {$oy1 - 250}] [expr {$ox2 + 250}] [expr {$oy2 + 250}]
-    }
 
     # ports in the order of the schematic
     naptile::pin IN metal2 $tx1 $in_y [expr {$tx1 + 600}] [expr {$in_y + $track}] 1
     naptile::pin OUT metal2 $tx1 $out_y [expr {$tx1 + 600}] [expr {$out_y + $track}] 2
-    naptile::rect metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
-    naptile::pin $rail_name metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}] 3 \
-        [expr {$pfet ? "power" : "ground"}]
+    naptile::ring::port $ring_type $edges $rail_name 3 [expr {$pfet ? "power" : "ground"}]
 
     naptile::finish $cell
     return $cell

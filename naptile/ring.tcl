@@ -101,3 +101,14 @@ proc naptile::ring::around {type x1 y1 x2 y2} {
     return [list $ix1 $iy1 $ix2 $iy2 [expr {$ix1 - $band}] [expr {$iy1 - $band}] \
         [expr {$ix2 + $band}] [expr {$iy2 + $band}]]
 }
+
+# n-well over an n-tap ring and a port on the lower left of its metal 1;
+# edges as returned by around
+proc naptile::ring::port {type edges name index {use signal}} {
+    lassign $edges ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
+    if {[dict get [layers $type] well] ne ""} {
+        naptile::rect nwell [expr {$ox1 - 250}] [expr {$oy1 - 250}] [expr {$ox2 + 250}] [expr {$oy2 + 250}]
+    }
+    naptile::rect metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
+    naptile::pin $name metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}] $index $use
+}

@@ -80,18 +80,20 @@ proc naptile::sizes::entry {where fields} {
         if {[dict get $row ratio] ne "-" || [dict get $row rows] != 1} {
             fail $where "a device row takes ratio - and 1 row"
         }
-        dict set row ratio 1:0
+        dict set row a 1
+        dict set row b 0
+    } else {
+        if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
+            fail $where "ratio '[dict get $row ratio]' is not written as A:B"
+        }
+        set a [scan $a %d]
+        set b [scan $b %d]
+        if {$a == 0 || $b == 0} {
+            fail $where "ratio [dict get $row ratio] has zero units on one side"
+        }
+        dict set row a $a
+        dict set row b $b
     }
-    if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
-        fail $where "ratio '[dict get $row ratio]' is not written as A:B"
-    }
-    set a [scan $a %d]
-    set b [scan $b %d]
-    if {$a == 0 || ($b == 0 && [dict get $row kind] ne "device")} {
-        fail $where "ratio [dict get $row ratio] has zero units on one side"
-    }
-    dict set row a $a
-    dict set row b $b
     if {[catch {number [dict get $row iunit]} current] || $current <= 0} {
         fail $where "unit current '[dict get $row iunit]' is not a positive number"
     }
