@@ -104,3 +104,8 @@ proc naptile::centroid {pattern letter} {
 proc naptile::count {pattern letter} {
     return [regexp -all $letter [join $pattern ""]]
 }
+
+# cross-coupled quad, bottom row first: ABBA over BAAB
+proc naptile::quad_pattern {} {
+    return {BAAB ABBA}
+}

@@ -30,7 +30,7 @@ proc naptile::mirror::via {x y} {
     naptile::rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
 
-proc naptile::mirror::build {cell row pattern} {
+proc naptile::mirror::build {cell row} {
     variable gap
     variable spine
     variable outer
@@ -39,6 +39,7 @@ proc naptile::mirror::build {cell row pattern} {
     variable track
     variable track_gap
 
+    set pattern [dict get $row pattern]
     set device [dict get $row device]
     set w [dict get $row w_nm]
     set l [dict get $row l_nm]

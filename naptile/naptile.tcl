@@ -11,7 +11,7 @@ foreach part {sizes arrange schematic} {
 
 # layout parts need magic
 if {[info commands box] ne "" && [info commands paint] ne ""} {
-    foreach part {draw leaf ring mirror device} {
+    foreach part {draw leaf ring mirror device quad mim res} {
         source [file join $naptile::here $part.tcl]
     }
 }

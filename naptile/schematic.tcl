@@ -29,7 +29,8 @@ proc naptile::schematic::stack {prefix drain gate rail body device w l stack} {
 
 # mirror: IN is the diode (group A), OUT the output (group B), and a dummy stack
 # at both ends of every row with its gates and both ends on the rail
-proc naptile::schematic::mirror {cell row pattern} {
+proc naptile::schematic::mirror {cell row} {
+    set pattern [dict get $row pattern]
     set device [dict get $row device]
     set rail [rail $device]
     set w [dict get $row w]
@@ -64,6 +65,68 @@ proc naptile::schematic::device {cell row} {
     return [join $lines \n]\n
 }
 
+# cross-coupled quad: A units drive DA from GA, B units DB from GB, all
+# sources on S; dummies at both ends of each row with every terminal on B
+proc naptile::schematic::quad {cell row} {
+    set pattern [dict get $row pattern]
+    set device [dict get $row device]
+    set w [dict get $row w]
+    set l [dict get $row l]
+    set stack [dict get $row stack]
+    set lines [list "* $cell: cross-coupled quad, rows [join $pattern /]" \
+        ".subckt $cell DA DB GA GB S B"]
+    set r 0
+    foreach slots $pattern {
+        set x 0
+        foreach unit [list D {*}[split $slots ""] D] {
+            switch -- $unit {
+                A {lassign {DA GA S} drain gate source}
+                B {lassign {DB GB S} drain gate source}
+                D {lassign {B B B} drain gate source}
+            }
+            lappend lines {*}[stack "u${r}_$x" $drain $gate $source B $device $w $l $stack]
+            incr x
+        }
+        incr r
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+# MiM array: active units between TOP and BOT, fringed by one ring of dummy
+# units whose plates are both tied to BOT; the top plate comes first
+proc naptile::schematic::mim {cell row} {
+    lassign [dict get $row array] across up
+    set lines [list "* $cell: [dict get $row ratio] MiM array with a ring of dummy units" \
+        ".subckt $cell TOP BOT"]
+    for {set y 0} {$y < $up + 2} {incr y} {
+        for {set x 0} {$x < $across + 2} {incr x} {
+            set active [expr {$x > 0 && $x <= $across && $y > 0 && $y <= $up}]
+            lappend lines [format "XC%d_%d %s BOT %s W=%s L=%s" $y $x \
+                [expr {$active ? "TOP" : "BOT"}] [model [dict get $row device]] \
+                [dict get $row w] [dict get $row l]]
+        }
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+# res_xhigh_po segments in series from R0 to R1 over the substrate SUB
+proc naptile::schematic::res {cell row} {
+    set segments [dict get $row stack]
+    set model [format "%s_%dp%02d" [model [dict get $row device]] \
+        [expr {int([dict get $row w])}] [expr {round(fmod([dict get $row w], 1.0) * 100)}]]
+    set lines [list "* $cell: $segments res_xhigh_po segments in series" ".subckt $cell R0 R1 SUB"]
+    set below R0
+    for {set s 1} {$s <= $segments} {incr s} {
+        set above [expr {$s == $segments ? "R1" : "n$s"}]
+        lappend lines "XR$s $below $above SUB $model L=[dict get $row l]"
+        set below $above
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
 proc naptile::schematic::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -73,11 +136,7 @@ proc naptile::schematic::write {path text} {
 proc naptile::schematics {plan folder} {
     file mkdir $folder
     dict for {cell row} $plan {
-        if {[dict get $row kind] eq "device"} {
-            set text [schematic::device $cell $row]
-        } else {
-            set text [schematic::mirror $cell $row [dict get $row pattern]]
-        }
+        set text [schematic::[dict get $row kind] $cell $row]
         schematic::write [file join $folder $cell.spice] $text
     }
 }

@@ -3,13 +3,24 @@
 namespace eval naptile::sizes {
     variable kits {sky130A}
     variable columns {cell kind device w l stack ratio rows iunit}
-    variable kinds {mirror device}
+    # devices that each kind is tiled from
+    variable kinds {
+        mirror {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+        device {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+        quad   {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+        mim    {cap_mim_m3_1}
+        res    {res_xhigh_po}
+    }
     # smallest drawn W and L of each device, um
     variable smallest {
         nfet_01v8     {0.42 0.15}
         pfet_01v8     {0.42 0.15}
         pfet_01v8_lvt {0.42 0.35}
+        cap_mim_m3_1  {1.0 1.0}
+        res_xhigh_po  {0.35 0.5}
     }
+    # the kit models res_xhigh_po at these widths only
+    variable res_widths {0.35 0.69 1.41 2.85 5.73}
 }
 
 proc naptile::sizes::fail {where message} {
@@ -34,10 +45,35 @@ proc naptile::sizes::on_grid {um} {
     return [expr {abs($nm - $whole) < 1e-6 && $whole % 5 == 0}]
 }
 
+proc naptile::sizes::whole {where row key} {
+    set value [dict get $row $key]
+    if {![string is integer -strict $value] || $value < 1} {
+        fail $where "$key '$value' is not a whole number of at least 1"
+    }
+    return $value
+}
+
+# a column that the row's kind does not use is written -
+proc naptile::sizes::unused {where row keys} {
+    foreach key $keys {
+        if {[dict get $row $key] ne "-"} {
+            fail $where "a [dict get $row kind] row takes - as its $key, not '[dict get $row $key]'"
+        }
+    }
+}
+
+proc naptile::sizes::current {where row} {
+    if {[catch {number [dict get $row iunit]} current] || $current <= 0} {
+        fail $where "unit current '[dict get $row iunit]' is not a positive number"
+    }
+    return $current
+}
+
 proc naptile::sizes::entry {where fields} {
     variable columns
     variable kinds
     variable smallest
+    variable res_widths
 
     if {[llength $fields] != [llength $columns]} {
         fail $where "expected [llength $columns] fields ($columns), found [llength $fields]"
@@ -49,12 +85,13 @@ proc naptile::sizes::entry {where fields} {
     if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
         fail $where "cell name '$cell' is not a lower-case identifier"
     }
-    if {[dict get $row kind] ni $kinds} {
-        fail $where "kind '[dict get $row kind]' is not one of $kinds"
+    set kind [dict get $row kind]
+    if {![dict exists $kinds $kind]} {
+        fail $where "kind '$kind' is not one of [dict keys $kinds]"
     }
     set device [dict get $row device]
-    if {![dict exists $smallest $device]} {
-        fail $where "device '$device' is not one of [dict keys $smallest]"
+    if {$device ni [dict get $kinds $kind]} {
+        fail $where "device '$device' is not one of [dict get $kinds $kind]"
     }
     foreach key {w l} least [dict get $smallest $device] {
         set value [dict get $row $key]
@@ -69,35 +106,57 @@ proc naptile::sizes::entry {where fields} {
         }
         dict set row ${key}_nm [expr {round($value * 1000.0)}]
     }
-    foreach key {stack rows} {
-        set value [dict get $row $key]
-        if {![string is integer -strict $value] || $value < 1} {
-            fail $where "$key '$value' is not a whole number of at least 1"
+
+    switch -- $kind {
+        mirror {
+            whole $where $row stack
+            whole $where $row rows
+            if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
+                fail $where "ratio '[dict get $row ratio]' is not written as A:B"
+            }
+            set a [scan $a %d]
+            set b [scan $b %d]
+            if {$a == 0 || $b == 0} {
+                fail $where "ratio [dict get $row ratio] has zero units on one side"
+            }
+            dict set row a $a
+            dict set row b $b
+            dict set row current [current $where $row]
+        }
+        device {
+            whole $where $row stack
+            if {[dict get $row ratio] ne "-" || [dict get $row rows] ne "1"} {
+                fail $where "a device row takes ratio - and 1 row"
+            }
+            dict set row a 1
+            dict set row b 0
+            dict set row current [current $where $row]
+        }
+        quad {
+            whole $where $row stack
+            if {[dict get $row ratio] ne "4:4" || [dict get $row rows] ne "2"} {
+                fail $where "a quad row takes ratio 4:4 and 2 rows (ABBA over BAAB)"
+            }
+            dict set row a 4
+            dict set row b 4
+            dict set row current [current $where $row]
+        }
+        mim {
+            unused $where $row {stack rows iunit}
+            if {![regexp {^([0-9]+)x([0-9]+)$} [dict get $row ratio] -> across up]
+                    || [scan $across %d] < 1 || [scan $up %d] < 1} {
+                fail $where "active array '[dict get $row ratio]' is not written as CxR"
+            }
+            dict set row array [list [scan $across %d] [scan $up %d]]
+        }
+        res {
+            unused $where $row {ratio rows iunit}
+            whole $where $row stack
+            if {[lsearch -real $res_widths [dict get $row w]] < 0} {
+                fail $where "W [dict get $row w] um of res_xhigh_po is not one of the kit's widths $res_widths"
+            }
         }
     }
-    # a single device has no ratio and one unit
-    if {[dict get $row kind] eq "device"} {
-        if {[dict get $row ratio] ne "-" || [dict get $row rows] != 1} {
-            fail $where "a device row takes ratio - and 1 row"
-        }
-        dict set row a 1
-        dict set row b 0
-    } else {
-        if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
-            fail $where "ratio '[dict get $row ratio]' is not written as A:B"
-        }
-        set a [scan $a %d]
-        set b [scan $b %d]
-        if {$a == 0 || $b == 0} {
-            fail $where "ratio [dict get $row ratio] has zero units on one side"
-        }
-        dict set row a $a
-        dict set row b $b
-    }
-    if {[catch {number [dict get $row iunit]} current] || $current <= 0} {
-        fail $where "unit current '[dict get $row iunit]' is not a positive number"
-    }
-    dict set row current $current
     return $row
 }
 
@@ -158,12 +217,15 @@ proc naptile::sizes::read {path} {
 proc naptile::plan {path} {
     set table [sizes::read $path]
     dict for {cell row} $table {
-        if {[dict get $row kind] eq "device"} {
-            dict set table $cell pattern A
-            continue
-        }
-        if {[catch {balance [dict get $row a] [dict get $row b] [dict get $row rows]} pattern]} {
-            error "size table $path: $cell: $pattern"
+        switch -- [dict get $row kind] {
+            device {set pattern A}
+            quad {set pattern [quad_pattern]}
+            mim - res {set pattern {}}
+            mirror {
+                if {[catch {balance [dict get $row a] [dict get $row b] [dict get $row rows]} pattern]} {
+                    error "size table $path: $cell: $pattern"
+                }
+            }
         }
         dict set table $cell pattern $pattern
     }

@@ -14,18 +14,13 @@ proc build {root} {
 
     set build [file join $root build]
     naptile::schematics $plan [file join $build spice]
-    foreach folder {mag gds lef} {
+    foreach folder {mag gds lef ext} {
         file mkdir [file join $build $folder]
     }
     cd [file join $build mag]
 
     dict for {cell row} $plan {
-        set pattern [dict get $row pattern]
-        if {[dict get $row kind] eq "device"} {
-            naptile::device::build $cell $row
-        } else {
-            naptile::mirror::build $cell $row $pattern
-        }
+        naptile::[dict get $row kind]::build $cell $row
         # leaf cells alone break the latch-up rules, so check the flattened cell in context
         load $cell
         flatten ${cell}_flat
@@ -40,11 +35,17 @@ proc build {root} {
         if {![string is integer -strict $count] || $count != 0} {
             error "$cell has $count magic drc errors: $why"
         }
+
+        # flat extraction for the layout checks
+        extract path [file join $build ext]
+        extract no all
+        extract all
+        file rename -force [file join $build ext ${cell}_flat.ext] [file join $build ext $cell.ext]
         load $cell
         cellname delete ${cell}_flat
         gds write [file join $build gds $cell.gds]
         lef write [file join $build lef $cell.lef]
-        puts "built $cell ([join $pattern /])"
+        puts "built $cell ([join [dict get $row pattern] /])"
     }
 }
 

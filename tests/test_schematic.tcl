@@ -21,7 +21,7 @@ dict for {cell row} $t::plan {
         continue
     }
     t::check "schematic: $cell devices and connections" [list apply {{cell row} {
-        set text [naptile::schematic::mirror $cell $row [dict get $row pattern]]
+        set text [naptile::schematic::mirror $cell $row]
         set stack [dict get $row stack]
         set pattern [dict get $row pattern]
         set na [naptile::count $pattern A]
@@ -57,8 +57,8 @@ dict for {cell row} $t::plan {
 
 # by hand: 1:4 tiles as BBABB, 7 stacks of 4 with the one on IN in slot 3
 t::check "schematic: mirror_n1to4 by hand" {
-    set row [dict get $t::plan mirror_n1to4]
-    set devices [t::devices [naptile::schematic::mirror mirror_n1to4 $row BBABB]]
+    set row [dict replace [dict get $t::plan mirror_n1to4] pattern BBABB]
+    set devices [t::devices [naptile::schematic::mirror mirror_n1to4 $row]]
     t::expect {[llength $devices] == 28} "[llength $devices] devices"
     set drains {}
     foreach device $devices {

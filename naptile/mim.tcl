@@ -1,0 +1,3 @@
+# mim
+
+namespace eval naptile::mim {}

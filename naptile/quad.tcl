@@ -1,0 +1,3 @@
+# quad
+
+namespace eval naptile::quad {}

@@ -1,0 +1,3 @@
+# res
+
+namespace eval naptile::res {}
