@@ -1,3 +1,226 @@
-# quad
+# cross-coupled input quad: two rows of units between dummies, the top row
+# drawn as the mirror image of the bottom one about a channel of four tracks
 
-namespace eval naptile::quad {}
+namespace eval naptile::quad {
+    # nm
+    variable gap 1100
+    variable outer 450
+    variable ring_margin 500
+    variable via_row 290
+    variable track 300
+    variable track_pitch 600
+    variable stub_offset 200
+    variable spine_step 400
+    variable source_strap 400
+    # top edge of the upper row; the upper row's boxes are reflected about it
+    variable mirror_top 0
+}
+
+# box in the lower row's frame, reflected into the upper row when flip is set
+proc naptile::quad::box {layer flip x1 y1 x2 y2} {
+    variable mirror_top
+    if {$flip} {
+        lassign [list [expr {$mirror_top - $y2}] [expr {$mirror_top - $y1}]] y1 y2
+    }
+    naptile::rect $layer $x1 $y1 $x2 $y2
+}
+
+# poly contact with its local interconnect at the contact row; metal taps it
+# up to a track, a dummy's stays on li1
+proc naptile::quad::gate_contact {flip x y {metal 1}} {
+    box poly $flip [expr {$x - 135}] [expr {$y - 80}] [expr {$x + 135}] [expr {$y + 250}]
+    box locali $flip [expr {$x - 130}] [expr {$y - 80}] [expr {$x + 130}] [expr {$y + 250}]
+    box pc $flip [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
+    if {$metal} {
+        box mcon $flip [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
+    }
+}
+
+# metal-1 stub from the contact row up to a track, with its via
+proc naptile::quad::stub {flip x contact_y track_y} {
+    variable track
+    box metal1 $flip [expr {$x - 130}] [expr {$contact_y - 60}] [expr {$x + 130}] [expr {$track_y + $track + 40}]
+    box via1 $flip [expr {$x - 130}] [expr {$track_y + $track / 2 - 130}] \
+        [expr {$x + 130}] [expr {$track_y + $track / 2 + 130}]
+}
+
+# one row in the lower row's frame: slots are D, A or B from left to right
+proc naptile::quad::row {flip slots row} {
+    variable gap
+    variable outer
+    variable stub_offset
+    variable spine_step
+    variable via_row
+
+    set w [dict get $row w_nm]
+    set l [dict get $row l_nm]
+    set stack [dict get $row stack]
+    set pitch [expr {$w + $gap}]
+    set height [naptile::leaf::height $l $stack]
+    set gates [naptile::leaf::gate_rows $l $stack]
+    set endcap $naptile::leaf::endcap
+    set spine $naptile::mirror::spine
+    set contact_y [expr {$height + $via_row}]
+    set last [expr {[llength $slots] - 1}]
+    # the upper row takes its spine and drain stub one step further out, so
+    # that no stub of one row meets a stub of the other
+    set reach [expr {$endcap + $spine + ($flip ? $spine_step : 0)}]
+    set middle [expr {$w / 2 / 5 * 5}]
+    set drain_dx [expr {$flip ? $middle + $stub_offset : $middle - $stub_offset}]
+
+    set taps {}
+    set ties {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set x0 [expr {$i * $pitch}]
+        set slot [lindex $slots $i]
+
+        # dummies: source and drain shorted on li1, gate spine outside the row
+        if {$slot eq "D"} {
+            if {$i == 0} {
+                set x1 [expr {$x0 - $outer}]
+                set x2 [expr {$x0 - $endcap}]
+                set x [expr {$x1 + $spine / 2}]
+            } else {
+                set x1 [expr {$x0 + $w + $endcap}]
+                set x2 [expr {$x0 + $w + $outer}]
+                set x [expr {$x2 - $spine / 2}]
+            }
+            foreach y $gates {
+                box poly $flip $x1 $y $x2 [expr {$y + $l}]
+            }
+            box poly $flip [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
+            gate_contact $flip $x $contact_y 0
+            box locali $flip [expr {$x0 + 60}] 0 [expr {$x0 + $w - 60}] $height
+            lappend ties [list $i $x $x0]
+            continue
+        }
+
+        # gate brought out into the gap on the left of the unit
+        set x [expr {$x0 - $reach + $spine / 2}]
+        foreach y $gates {
+            box poly $flip [expr {$x - $spine / 2}] $y [expr {$x0 - $endcap}] [expr {$y + $l}]
+        }
+        box poly $flip [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
+        gate_contact $flip $x $contact_y
+        lappend taps G$slot $x
+
+        # drain up to the contact row
+        set x [expr {$x0 + $drain_dx}]
+        box locali $flip [expr {$x - 130}] [expr {$height - 100}] [expr {$x + 130}] [expr {$contact_y + 250}]
+        box mcon $flip [expr {$x - 85}] $contact_y [expr {$x + 85}] [expr {$contact_y + 170}]
+        lappend taps D$slot $x
+
+        # source rail contact
+        set x [expr {$x0 + $middle}]
+        box mcon $flip [expr {$x - 85}] 60 [expr {$x + 85}] 230
+    }
+    return [list $taps $ties]
+}
+
+proc naptile::quad::build {cell row} {
+    variable gap
+    variable outer
+    variable ring_margin
+    variable via_row
+    variable track
+    variable track_pitch
+    variable source_strap
+    variable mirror_top
+
+    set pattern [dict get $row pattern]
+    set w [dict get $row w_nm]
+    set l [dict get $row l_nm]
+    set stack [dict get $row stack]
+    if {[llength $pattern] != 2} {
+        error "quad $cell: two rows are tiled, not $pattern"
+    }
+
+    lassign [naptile::leaf::prepare $row] unit ring_type
+    naptile::newcell $cell
+
+    set pitch [expr {$w + $gap}]
+    set height [naptile::leaf::height $l $stack]
+    set contact_y [expr {$height + $via_row}]
+    set first_track [expr {$contact_y + 610}]
+    set nets {DA DB GA GB}
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net [expr {$first_track + [llength [dict keys $tracks]] * $track_pitch}]
+    }
+    # the channel is symmetric about its middle, so the reflected contact
+    # row lands as far above the top track as the lower one sits below the first
+    set mirror_top [expr {2 * $contact_y + 2 * 610 + ([llength $nets] - 1) * $track_pitch + $track}]
+    set upper [expr {$mirror_top - $height}]
+
+    # units
+    set rows {}
+    foreach slots $pattern y [list 0 $upper] {
+        set slots [list D {*}[split $slots ""] D]
+        lappend rows $slots
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            naptile::place $unit [expr {$i * $pitch}] $y
+        }
+    }
+    set last [expr {[llength [lindex $rows 0]] - 1}]
+
+    # gates, drains and dummies of both rows, stubs up to the tracks
+    set xs {}
+    set ties {}
+    foreach slots $rows flip {0 1} {
+        lassign [row $flip $slots $row] taps row_ties
+        foreach {net x} $taps {
+            stub $flip $x $contact_y [expr {$flip ? $mirror_top - [dict get $tracks $net] - $track : [dict get $tracks $net]}]
+            lappend xs $x
+        }
+        lappend ties $flip $row_ties
+    }
+    set xs [lsort -integer $xs]
+    set tx1 [expr {[lindex $xs 0] - 300}]
+    set tx2 [expr {[lindex $xs end] + 300}]
+    dict for {net y} $tracks {
+        naptile::rect metal2 $tx1 $y $tx2 [expr {$y + $track}]
+    }
+
+    # ring, with room on the left for the strap that joins the two source rails
+    set strap_x2 [expr {-$outer - $ring_margin}]
+    set strap_x1 [expr {$strap_x2 - $source_strap}]
+    set left [expr {$strap_x1 - $ring_margin}]
+    set right [expr {$last * $pitch + $w + $outer + $ring_margin}]
+    set edges [naptile::ring::around $ring_type $left -$ring_margin $right [expr {$mirror_top + $ring_margin}]]
+    lassign $edges ix1 iy1 ix2 iy2
+
+    # source rails on li1 and metal 1 under the active units, joined on the left
+    set rail_x2 [expr {($last - 1) * $pitch + $w - 60}]
+    foreach flip {0 1} {
+        naptile::quad::box locali $flip [expr {$pitch + 60}] -20 $rail_x2 310
+        naptile::quad::box metal1 $flip $strap_x1 -20 $rail_x2 310
+    }
+    naptile::rect metal1 $strap_x1 -20 $strap_x2 [expr {$mirror_top + 20}]
+
+    # dummies tied to the ring on li1, at the source end and at the gate contact
+    foreach {flip row_ties} $ties {
+        foreach tie $row_ties {
+            lassign $tie i x x0
+            if {$i == 0} {
+                box locali $flip [expr {$ix1 - 100}] -20 [expr {$x0 + $w - 60}] 310
+                box locali $flip [expr {$ix1 - 100}] [expr {$contact_y - 80}] [expr {$x + 130}] [expr {$contact_y + 250}]
+            } else {
+                box locali $flip [expr {$x0 + 60}] -20 [expr {$ix2 + 100}] 310
+                box locali $flip [expr {$x - 130}] [expr {$contact_y - 80}] [expr {$ix2 + 100}] [expr {$contact_y + 250}]
+            }
+        }
+    }
+
+    # ports in the order of the schematic
+    set index 0
+    foreach net $nets {
+        set y [dict get $tracks $net]
+        naptile::pin $net metal2 $tx1 $y [expr {$tx1 + 600}] [expr {$y + $track}] [incr index]
+    }
+    set middle [expr {$mirror_top / 2 / 5 * 5}]
+    naptile::pin S metal1 $strap_x1 [expr {$middle - 150}] $strap_x2 [expr {$middle + 150}] [incr index]
+    naptile::ring::port $ring_type $edges B [incr index]
+
+    naptile::finish $cell
+    return $cell
+}

@@ -137,6 +137,9 @@ proc naptile::sizes::entry {where fields} {
             if {[dict get $row ratio] ne "4:4" || [dict get $row rows] ne "2"} {
                 fail $where "a quad row takes ratio 4:4 and 2 rows (ABBA over BAAB)"
             }
+            if {[dict get $row w_nm] < 1000} {
+                fail $where "W [dict get $row w] um is too narrow for a quad unit, whose two drain stubs need 1.0 um"
+            }
             dict set row a 4
             dict set row b 4
             dict set row current [current $where $row]

@@ -53,6 +53,7 @@ proc t::tempdir {} {
 }
 
 cd $root
+source [file join $root tests common.tcl]
 foreach file [lsort [glob [file join $root tests test_*.tcl]]] {
     source $file
 }

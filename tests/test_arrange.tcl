@@ -1,12 +1,5 @@
 # common-centroid arrangement
 
-proc t::balanced {pattern} {
-    lassign [naptile::centroid $pattern A] ax ay
-    lassign [naptile::centroid $pattern B] bx by
-    t::expect {abs($ax - $bx) < 1e-9 && abs($ay - $by) < 1e-9} \
-        "centroids differ in $pattern: A $ax $ay, B $bx $by"
-}
-
 foreach {a b rows} {1 1 1  1 4 1  3 5 1  6 10 1  3 5 2  1 4 2} {
     t::check "arrange: $a:$b in $rows row(s) balances" [list apply {{a b rows} {
         set pattern [naptile::balance $a $b $rows]

@@ -1,21 +1,5 @@
 # schematic writer
 
-# devices of a netlist as dicts of name, drain, gate, source, body, model, w, l
-proc t::devices {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[string match X* $line]} {
-            lassign $line name d g s b model w l
-            regsub {^W=} $w "" w
-            regsub {^L=} $l "" l
-            lappend found [dict create name $name d $d g $g s $s b $b model $model w $w l $l]
-        }
-    }
-    return $found
-}
-
-set t::plan [naptile::plan primitives/sizes.tbl]
-
 dict for {cell row} $t::plan {
     if {[dict get $row kind] ne "mirror"} {
         continue

@@ -1,14 +1,16 @@
 # size table reader
 
-proc t::table {body} {
-    return "kit sky130A\n$body\n"
-}
-
 set t::good "mirror_x mirror nfet_01v8 1.0 5.0 4 1:4 1 20n"
 
 t::check "sizes: the reference table reads" {
     set table [naptile::sizes::read primitives/sizes.tbl]
-    t::expect {[dict size $table] == 8} "[dict size $table] cells"
+    set kinds {}
+    dict for {cell row} $table {
+        dict incr kinds [dict get $row kind]
+    }
+    foreach {kind count} {mirror 6 device 2 quad 2} {
+        t::expect {[dict get $kinds $kind] == $count} "[dict get $kinds $kind] cells of kind $kind"
+    }
     t::expect {[dict get $table mirror_n3to5 a] == 3 && [dict get $table mirror_n3to5 b] == 5} "ratio"
     t::expect {[dict get $table mirror_p1to1 l_nm] == 5000} "l in nm"
 }

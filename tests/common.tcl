@@ -1,0 +1,61 @@
+# procedures and data shared by the test files
+
+proc t::balanced {pattern} {
+    lassign [naptile::centroid $pattern A] ax ay
+    lassign [naptile::centroid $pattern B] bx by
+    t::expect {abs($ax - $bx) < 1e-9 && abs($ay - $by) < 1e-9} \
+        "centroids differ in $pattern: A $ax $ay, B $bx $by"
+}
+
+proc t::table {body} {
+    return "kit sky130A\n$body\n"
+}
+
+# devices of a netlist as dicts of name, drain, gate, source, body, model, w, l
+proc t::devices {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            lassign $line name d g s b model w l
+            regsub {^W=} $w "" w
+            regsub {^L=} $l "" l
+            lappend found [dict create name $name d $d g $g s $s b $b model $model w $w l $l]
+        }
+    }
+    return $found
+}
+
+# runs a bench deck with the kit's tt models and the built schematics, returns name = value pairs
+proc t::bench {deck} {
+    global env
+    set folder [t::tempdir]
+    set lines [list "* [file tail $deck] on schematic netlists" \
+        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".param vdd=1.8"]
+    foreach netlist [lsort [glob build/spice/*.spice]] {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    set channel [open $deck r]
+    gets $channel
+    lappend lines [read $channel]
+    close $channel
+    set path [file join $folder bench.sp]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        error "ngspice failed: [string range $log end-400 end]"
+    }
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+set t::plan [naptile::plan primitives/sizes.tbl]
