@@ -43,8 +43,10 @@ print plvt_offset_mv
 print offset_mv
 print vos_mv
 op
-print v(s_p)
-print v(s_plvt)
+let p_vsg = v(s_p) - v(cm_p)
+let plvt_vsg = v(s_plvt) - v(cm_plvt)
+print p_vsg
+print plvt_vsg
 .endc
 
 .end

@@ -22,8 +22,11 @@ The build needs Magic, ngspice and tclsh 8.6. Sign-off needs `signoff`, which ru
 | `mirror_n1to4`, `mirror_p1to4` | 1:4 mirror, pattern BBABB |
 | `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
 | `device_n`, `device_p` | one unit alone in its guard ring, ports D, G, S and B, for device characterisation |
+| `quad_p`, `quad_plvt` | cross-coupled input quad of pfet_01v8 or pfet_01v8_lvt units, ABBA over BAAB, ports DA, DB, GA, GB, S and B |
 
 A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
+
+In a quad the A units form one side of a differential pair (drain DA, gate GA) and the B units the other (DB, GB), with every source on S. Each row ends in a dummy on B, the n-well and its ring. The upper row is drawn as the mirror image of the lower one about a channel of four metal-2 tracks, and the two source rails meet in a metal-1 strap inside the ring on the left. A quad unit is 10/2 um, so that one side is W/L = 40/2 um as the integrator's input pair.
 
 The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The 5 um gate keeps every diffusion point within 15 um of the ring (latch-up rules LU.2 and LU.3), which an 8 um gate did not. The reader refuses a W or L off the 0.005 um grid or below the device's smallest size, zero units, a garbled row and a kit other than sky130A, before anything is written.
 
