@@ -2,10 +2,12 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
+PYTHON ?= python3
 
 SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl primitives/sizes.tbl
+CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' primitives/sizes.tbl)
 
-.PHONY: all test signoff clean lef
+.PHONY: all test check-layout signoff clean lef
 
 all: build/primitives.stamp
 
@@ -22,6 +24,9 @@ lef: all
 
 test: all
 	$(TCLSH) tests/run.tcl
+
+check-layout: all
+	$(PYTHON) checks/layout.py --build build $(CELLS)
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -1,0 +1,123 @@
+# layout checks on the built cells and on written cases
+
+# runs checks/layout.py, returns its exit status and printed lines
+proc t::layout {args} {
+    set status 0
+    if {[catch {exec python3 checks/layout.py {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error "checks/layout.py did not run: $output"
+        }
+        set status $code
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $status [split $output \n]]
+}
+
+# a build folder holding the case as ext/CASE.ext or, from its rectangles, gds/CASE.gds
+proc t::case_build {case} {
+    set build [t::tempdir]
+    file mkdir [file join $build ext] [file join $build gds]
+    set ext [file join tests cases $case.ext]
+    set rects [file join tests cases $case.rects]
+    if {[file exists $ext]} {
+        file copy $ext [file join $build ext $case.ext]
+    }
+    if {[file exists $rects]} {
+        exec python3 tests/rects_to_gds.py $rects [file join $build gds $case.gds]
+    }
+    return $build
+}
+
+# one check on one case: exit status and its single line must match
+proc t::judged {case check status pattern} {
+    lassign [t::layout --build [t::case_build $case] --only $check $case] code lines
+    t::expect {[llength $lines] == 1} "expected one line, got: [join $lines { | }]"
+    set line [lindex $lines 0]
+    t::expect {[string match "$check $status $case: $pattern" $line]} "got: $line"
+    set expected [expr {$status eq "FAIL" ? 1 : 0}]
+    t::expect {$code == $expected} "exit status $code, expected $expected"
+}
+
+t::check "checks: extraction scale is 5 nm a unit, mirror unit pitch 320 units" {
+    set channel [open build/ext/mirror_n1to4.ext r]
+    set text [read $channel]
+    close $channel
+    t::expect {[regexp -line {^scale \d+ \d+ (\d+)$} $text -> scale]} "no scale line"
+    set nm [expr {$scale / 1e5}]
+    t::expect {$nm == 5} "scale $scale gives $nm nm a unit"
+    set xs {}
+    foreach {-> x} [regexp -all -inline -line {^device msubckt \S+ (-?\d+) 66 } $text] {
+        lappend xs $x
+    }
+    set xs [lsort -integer $xs]
+    t::expect {$xs eq {0 320 640 960 1280 1600 1920}} "bottom gates at x $xs"
+    # drawn pitch: unit width 1000 nm and the 600 nm gap of naptile/mirror.tcl
+    t::expect {320 * $nm == 1000 + 600} "pitch [expr {320 * $nm}] nm"
+}
+
+t::check "checks: mirror_n1to4 centroids against a hand calculation" {
+    # BBABB between two dummies at 1600 nm pitch; four 5 um gates per unit, the first
+    # channel at 60 + 170 + 100 = 330 nm, then one every 5000 + 300 nm
+    set a_x [expr {3 * 1600}]
+    set b_x [expr {(1 + 2 + 4 + 5) * 1600 / 4}]
+    set y [expr {(330 + 5630 + 10930 + 16230) / 4}]
+    lassign [t::layout --only centroid mirror_n1to4] code lines
+    set line [lindex $lines 0]
+    t::expect {$code == 0} "exit status $code: $line"
+    t::expect {[regexp {IN/VSS at \((\S+), (\S+)\) nm} $line -> x1 y1]} "no IN group in: $line"
+    t::expect {[regexp {OUT/VSS at \((\S+), (\S+)\) nm} $line -> x2 y2]} "no OUT group in: $line"
+    t::expect {$x1 == $a_x && $y1 == $y} "IN at $x1 $y1, by hand $a_x $y"
+    t::expect {$x2 == $b_x && $y2 == $y} "OUT at $x2 $y2, by hand $b_x $y"
+}
+
+t::check "checks: every built cell passes every check" {
+    set cells {}
+    foreach line [split [string trim [exec awk {$1 !~ /^#/ && $1 != "kit" && NF {print $1}} primitives/sizes.tbl]] \n] {
+        lappend cells $line
+    }
+    lassign [t::layout {*}$cells] code lines
+    t::expect {[llength $lines] == 3 * [llength $cells]} "[llength $lines] lines for [llength $cells] cells"
+    foreach line $lines {
+        t::expect {[regexp {^\S+ (pass|n/a) } $line]} $line
+        if {[string match "* n/a *" $line]} {
+            t::expect {[string match "row-ends n/a device_*: single device*" $line]} $line
+        }
+    }
+    t::expect {$code == 0} "exit status $code"
+}
+
+foreach {name case check status pattern} {
+    "centroid 5 nm off passes"          centroid_one_step       centroid pass "*dx 5 nm, dy 0 nm"
+    "centroid 6 nm off fails"           centroid_past_step      centroid FAIL "*6 nm apart in x, more than one 5 nm grid step*"
+    "centroid 3 nm in x, 7 nm in y"     centroid_dx3_dy7        centroid FAIL "*7 nm apart in y*dx 3 nm, dy 7 nm"
+    "centroid 7 nm in x, 3 nm in y"     centroid_dx7_dy3        centroid FAIL "*7 nm apart in x*dx 7 nm, dy 3 nm"
+    "MiM frame against its 2x2 block"   mim_frame               centroid pass "cap_mim_m3_1 BOT/TOP at (9500, 9500) nm, all units at (9500, 9500) nm*"
+    "resistor string in series"         res_string              centroid pass "res_xhigh_po_0p35 A/B at (3000, 2000) nm, all units*"
+    "row without its left dummy"        row_left_dummy_missing  row-ends FAIL "row at y 330 nm has nfet_01v8 IN/VSS at its left end, not a dummy"
+    "row without its right dummy"       row_right_dummy_missing row-ends FAIL "row at y 330 nm has nfet_01v8 IN/VSS at its right end, not a dummy"
+    "MiM frame rows and columns"        mim_frame               row-ends pass "dummies at both ends of 4 rows and 4 columns"
+    "closed ring"                       ring_closed             ring     pass "one closed loop around 1 device shape, contacts bottom 3, top 3, left 2, right 2"
+    "ring with one gap"                 ring_gap                ring     FAIL "tap is not one closed loop: 1 piece, 0 holes"
+    "ring in two pieces"                ring_two_pieces         ring     FAIL "tap is not one closed loop: 2 pieces, 0 holes"
+    "ring without left contacts"        ring_no_contacts_left   ring     FAIL "no tap contacts on the left side of the ring"
+    "device outside the ring"           ring_device_outside     ring     FAIL "1 device shape outside the ring, within (11.8, 3; 12.2, 4) um"
+    "diffusion without a ring"          no_ring_diffusion       ring     FAIL "diffusion devices and no guard ring"
+    "MiM plates without a ring"         no_ring_mim             ring     n/a  "no guard ring and no diffusion device*nothing to judge"
+    "garbled extraction, centroid"      garbled                 centroid FAIL "*garbled.ext line 16 is not read: device msubckt*"
+    "garbled extraction, row ends"      garbled                 row-ends FAIL "*garbled.ext line 16 is not read: device msubckt*"
+    "no devices, centroid"              no_devices              centroid FAIL "no devices in *no_devices.ext"
+    "no devices, row ends"              no_devices              row-ends FAIL "no devices in *no_devices.ext"
+    "no devices, ring"                  no_devices              ring     FAIL "no device shapes (gates, resistor bodies, capacitor plates) in *no_devices.gds"
+    "missing cell, centroid"            missing                 centroid FAIL "no extraction file *missing.ext"
+    "missing cell, row ends"            missing                 row-ends FAIL "no extraction file *missing.ext"
+    "missing cell, ring"                missing                 ring     FAIL "no GDS file *missing.gds"
+} {
+    t::check "checks: $name" [list t::judged $case $check $status $pattern]
+}
+
+t::check "checks: an unknown check name is refused" {
+    lassign [t::layout --only symmetry mirror_n1to4] code lines
+    t::expect {$code == 2} "exit status $code"
+    t::expect {[string match "*no check named symmetry*" [join $lines]]} [join $lines]
+}

@@ -1,13 +1,14 @@
 # naptile
 
-    make         # every layout, schematic netlist and LEF of the library, into build/
-    make test    # the project's own tests
+    make               # every layout, schematic netlist and LEF of the library, into build/
+    make test          # the project's own tests
+    make check-layout  # centroid, row-end dummy and guard-ring checks of every built cell
 
 naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`). Small leaf cells, painted box by box by the package's own procedures, are tiled into parameterised analog primitives. The primitives will in turn build one readout channel of the dual-slope current-to-digital converter of "Active CMOS Sensor Array for Electrochemical Biomolecular Detection" (section III.B).
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF OPEN` today, because the rows listed in `signoff/pending` are not built yet.
+The build needs Magic, ngspice and tclsh 8.6, and the layout checks Python 3 with KLayout's `klayout.db` module. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF OPEN` today, because the rows listed in `signoff/pending` are not built yet.
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -42,12 +43,27 @@ The schematic netlist of each cell is written from the size table by `naptile::s
 
 The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build.
 
+## Layout checks
+
+`make check-layout` runs `checks/layout.py` on every cell of the size table. It prints one line for each check and cell, marked `pass`, `FAIL` or `n/a`, and exits with a non-zero status if any check failed. Devices and their nets are read from `build/ext/CELL.ext`, Magic's extraction of the flattened cell, and the guard ring from `build/gds/CELL.gds`.
+
+| check | rule |
+|---|---|
+| centroid | the area-weighted centroids of all groups lie within one 5 nm grid step of each other in x and in y; a cell with one group compares it with the centroid of all its units, dummies included |
+| row-ends | the first and last unit of every row (units of equal y), and of every column of a capacitor array, is a dummy |
+| ring | the tap is one polygon with one hole, it encloses every gate (poly over diff), resistor body and capacitor plate, and tap contacts lie on each of its four sides |
+
+A unit is one device, or a series chain of MOS or resistor devices joined by internal nets, which touch exactly two diffusion or resistor ends and no gate, port or other terminal. Units are grouped by model and by the pair of nets at their two ends. A unit whose gates and ends, or both plates, are all on one net is a dummy and belongs to no group.
+
+A missing file, an empty device list and an extraction line that is not read each fail the check with their own message. A cell of one unit has no row to judge, and a cell with neither a ring nor a diffusion device has no ring to judge. Both are printed as `n/a`.
+
 ## Files
 
 | path | content |
 |---|---|
 | `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror |
 | `primitives/` | reference size table and the Magic build script |
+| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations, the locked limits and corners, the pending list |
