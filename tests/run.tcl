@@ -52,6 +52,39 @@ proc t::tempdir {} {
     return $path
 }
 
+# runs a bench deck with the kit's tt models and the built schematics, returns name = value pairs
+proc t::bench {deck} {
+    global env
+    set folder [t::tempdir]
+    set lines [list "* [file tail $deck] on schematic netlists" \
+        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".param vdd=1.8"]
+    foreach netlist [lsort [glob build/spice/*.spice]] {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    set channel [open $deck r]
+    gets $channel
+    lappend lines [read $channel]
+    close $channel
+    set path [file join $folder bench.sp]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        error "ngspice failed: [string range $log end-400 end]"
+    }
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
 cd $root
 foreach file [lsort [glob [file join $root tests test_*.tcl]]] {
     source $file
