@@ -81,7 +81,9 @@ t::check "checks: every built cell passes every check" {
     foreach line $lines {
         t::expect {[regexp {^\S+ (pass|n/a) } $line]} $line
         if {[string match "* n/a *" $line]} {
-            t::expect {[string match "row-ends n/a device_*: single device*" $line]} $line
+            # single devices have no row, and MiM arrays carry no ring
+            t::expect {[string match "row-ends n/a device_*: single device*" $line]
+                || [string match "ring n/a mim_*: no guard ring and no diffusion device*" $line]} $line
         }
     }
     t::expect {$code == 0} "exit status $code"
