@@ -8,12 +8,12 @@ was fixed in the plan without easing any limit of the specification. The first
 table gives every finding with its severity, the case in which it fails, the
 fix, the test or run that covers it, and its status.
 
-Only the first part of the primitive library is being built at present: the
-leaf MOS units, the guard ring, the ratioed common-centroid mirrors and their
-mirror bench. The blocks that the findings concern do not exist yet, so every
-finding is open, and its status names the block and the build step whose test
-will cover it. Build steps are numbered as in *naptile architecture*, section
-Build order.
+The primitive library is built: leaf units, guard rings, ratioed
+common-centroid mirrors, cross-coupled input quads, MiM arrays, the resistor
+segment, their benches and the layout checks (build steps 1 and 2). The blocks
+that most findings concern do not exist yet, so those findings are open, and
+their status names the block and the build step whose test will cover them.
+Build steps are numbered as in *naptile architecture*, section Build order.
 
 Findings
 --------
@@ -41,7 +41,13 @@ Findings
        source-drain voltage of the tail and the saturation margin of each
        device, and the ``dc_gain`` and ``offset_sigma`` rows.
      - open, arrives with ``opamp`` (build step 3, operating-point bench at
-       every corner)
+       every corner). The ``quad_plvt`` quad is built, and the ``quad`` bench
+       prints the source-gate voltage of each quad at 400 nA a side. At
+       VAGND the lvt quad needs 0.32 V (fs_hot) to 0.68 V (sf_cold), which
+       leaves at least 0.32 V for the tail. The pfet_01v8 quad needs 0.91 to
+       1.10 V at a common mode of 0.5 V (``signoff sim
+       signoff/primitives.toml quad --corner C`` for each CI corner, at
+       commit bfd30d1)
    * - Input current outside t1
      - high
      - The electrode current still reaches Cf in decide, t2 and idle. At
@@ -138,8 +144,13 @@ Findings
        and the A centroid moves by half a pitch.
      - Fault entry that must fail with the centroid message, and a test that
        the patched copy is clean in DRC and LVS.
-     - open, arrives with the input quad and the layout checks (build
-       step 2)
+     - covered. The fault ``quad_off_centroid`` fails ``make
+       check-layout`` with the centroid message (the A and B groups 5550 nm
+       apart in x, half the 11.1 um unit pitch), and ``sh
+       tests/faults/clean_copy.sh tests/faults/quad_off_centroid.patch``,
+       which ``.ci/run`` calls, shows the patched copy clean in DRC and LVS
+       (``signoff run signoff/primitives.toml``, faults 2 of 2, at commit
+       90856ce)
    * - Reference matching target
      - medium
      - At ss_cold the full-scale count is 267, so keeping e/2 x 267 within
@@ -178,8 +189,13 @@ Findings
      - The output range is VAGND plus and minus 0.45 V (0.35 to 1.25 V), and
        the linear range of the amplifier is sized for it.
      - ``fullscale`` bench at ff_hot, which carries cap low.
-     - open, arrives with the MiM array (build step 2) and ``channel`` (build
-       step 5)
+     - open, arrives with ``channel`` (build step 5). The extracted
+       ``mim_4x4`` is 4.397 pF at ff_hot with cap low and 5.010 pF at tt
+       (``signoff sim signoff/primitives.toml mimarrays --corner C`` at
+       commit 90856ce), a little under the 4.47 pF of the plan. The full-scale
+       swing with the 2.5 nA offset current is then 0.478 V, so VINT spans
+       0.322 to 1.278 V, about 8 mV past each end of the planned 0.33 to
+       1.27 V, and the amplifier's linear range must cover that
 
 Open questions
 --------------
