@@ -21,9 +21,26 @@ proc build {root} {
 
     dict for {cell row} $plan {
         naptile::[dict get $row kind]::build $cell $row
-        # leaf cells alone break the latch-up rules, so check the flattened cell in context
         load $cell
         flatten ${cell}_flat
+
+        # flat extraction for the layout checks
+        load ${cell}_flat
+        extract path [file join $build ext]
+        extract no all
+        extract all
+        file rename -force [file join $build ext ${cell}_flat.ext] [file join $build ext $cell.ext]
+
+        load $cell
+        gds write [file join $build gds $cell.gds]
+        lef write [file join $build lef $cell.lef]
+    }
+
+    # checked only after every cell is written, because a cell that has been
+    # through Magic's drc check loses its poly resistors from later extraction
+    # and its URPM implant from later GDS; flattened, because leaf cells alone
+    # break the latch-up rules that their ring satisfies in context
+    dict for {cell row} $plan {
         load ${cell}_flat
         select top cell
         drc on
@@ -35,16 +52,8 @@ proc build {root} {
         if {![string is integer -strict $count] || $count != 0} {
             error "$cell has $count magic drc errors: $why"
         }
-
-        # flat extraction for the layout checks
-        extract path [file join $build ext]
-        extract no all
-        extract all
-        file rename -force [file join $build ext ${cell}_flat.ext] [file join $build ext $cell.ext]
         load $cell
         cellname delete ${cell}_flat
-        gds write [file join $build gds $cell.gds]
-        lef write [file join $build lef $cell.lef]
         puts "built $cell ([join [dict get $row pattern] /])"
     }
 }
