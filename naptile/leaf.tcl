@@ -9,6 +9,10 @@ namespace eval naptile::leaf {
     variable gate_gap 300
     variable endcap 130
     variable well_margin 180
+    # resistor segment: an xpc head holds one 2.0 um contact slot, and Magic
+    # extracts the body 80 nm longer at each end, into the heads
+    variable head 2160
+    variable head_overlap 80
 }
 
 proc naptile::leaf::layers {device} {
@@ -79,6 +83,31 @@ proc naptile::leaf::mos {name device w l stack} {
         naptile::rect nwell -[expr {$endcap + $well_margin}] -$well_margin \
             [expr {$w + $endcap + $well_margin}] [expr {$top + $well_margin}]
     }
+    naptile::finish $name
+    return $name
+}
+
+proc naptile::leaf::segment_height {l} {
+    variable head
+    variable head_overlap
+    return [expr {$l - 2 * $head_overlap + 2 * $head}]
+}
+
+# one res_xhigh_po segment of w by l: uhrpoly between two xpc heads, from (0,0)
+# to (w, segment_height), with the uhrpoly shortened by the head overlap
+proc naptile::leaf::segment {name w l} {
+    variable head
+    set top [segment_height $l]
+    if {[naptile::drawn $name]} {
+        return $name
+    }
+
+    # the heads bring their own li1; li1 painted over an xpc stops Magic
+    # extracting the resistor, so links only abut the heads
+    naptile::newcell $name
+    naptile::rect xpc 0 0 $w $head
+    naptile::rect uhrpoly 0 $head $w [expr {$top - $head}]
+    naptile::rect xpc 0 [expr {$top - $head}] $w $top
     naptile::finish $name
     return $name
 }

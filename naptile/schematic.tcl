@@ -111,17 +111,24 @@ proc naptile::schematic::mim {cell row} {
     return [join $lines \n]\n
 }
 
-# res_xhigh_po segments in series from R0 to R1 over the substrate SUB
+# res_xhigh_po segments in series from R0 to R1 over the substrate SUB, in the
+# order of the layout row, with a dummy segment at each end wholly on SUB
 proc naptile::schematic::res {cell row} {
     set segments [dict get $row stack]
     set model [format "%s_%dp%02d" [model [dict get $row device]] \
         [expr {int([dict get $row w])}] [expr {round(fmod([dict get $row w], 1.0) * 100)}]]
-    set lines [list "* $cell: $segments res_xhigh_po segments in series" ".subckt $cell R0 R1 SUB"]
+    set lines [list "* $cell: $segments res_xhigh_po segments in series between two dummies" \
+        ".subckt $cell R0 R1 SUB"]
     set below R0
-    for {set s 1} {$s <= $segments} {incr s} {
-        set above [expr {$s == $segments ? "R1" : "n$s"}]
-        lappend lines "XR$s $below $above SUB $model L=[dict get $row l]"
-        set below $above
+    for {set s 0} {$s <= $segments + 1} {incr s} {
+        if {$s == 0 || $s > $segments} {
+            lassign {SUB SUB} head tail
+        } else {
+            set head $below
+            set tail [expr {$s == $segments ? "R1" : "n$s"}]
+            set below $tail
+        }
+        lappend lines "XR$s $head $tail SUB $model L=[dict get $row l]"
     }
     lappend lines ".ends $cell"
     return [join $lines \n]\n

@@ -11,13 +11,14 @@ namespace eval naptile::sizes {
         mim    {cap_mim_m3_1}
         res    {res_xhigh_po}
     }
-    # smallest drawn W and L of each device, um
+    # smallest W and L of each device, um; the L of res_xhigh_po includes
+    # 80 nm of each head, so its uhrpoly is 0.35 um long at 0.51
     variable smallest {
         nfet_01v8     {0.42 0.15}
         pfet_01v8     {0.42 0.15}
         pfet_01v8_lvt {0.42 0.35}
         cap_mim_m3_1  {1.0 1.0}
-        res_xhigh_po  {0.35 0.5}
+        res_xhigh_po  {0.35 0.51}
     }
     # the kit models res_xhigh_po at these widths only
     variable res_widths {0.35 0.69 1.41 2.85 5.73}

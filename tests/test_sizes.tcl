@@ -8,7 +8,7 @@ set t::good "mirror_x mirror nfet_01v8 1.0 5.0 4 1:4 1 20n"
 
 t::check "sizes: the reference table reads" {
     set table [naptile::sizes::read primitives/sizes.tbl]
-    t::expect {[dict size $table] == 8} "[dict size $table] cells"
+    t::expect {[dict size $table] == 9} "[dict size $table] cells"
     t::expect {[dict get $table mirror_n3to5 a] == 3 && [dict get $table mirror_n3to5 b] == 5} "ratio"
     t::expect {[dict get $table mirror_p1to1 l_nm] == 5000} "l in nm"
 }

@@ -22,10 +22,13 @@ The build needs Magic, ngspice and tclsh 8.6. Sign-off needs `signoff`, which ru
 | `mirror_n1to4`, `mirror_p1to4` | 1:4 mirror, pattern BBABB |
 | `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
 | `device_n`, `device_p` | one unit alone in its guard ring, ports D, G, S and B, for device characterisation |
+| `res_xhigh` | four res_xhigh_po segments of 0.35 by 10 um in series from R0 to R1, a dummy segment at each end of the row, p-tap guard ring as port SUB |
 
 A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
 
 The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The 5 um gate keeps every diffusion point within 15 um of the ring (latch-up rules LU.2 and LU.3), which an 8 um gate did not. The reader refuses a W or L off the 0.005 um grid or below the device's smallest size, zero units, a garbled row and a kit other than sky130A, before anything is written.
+
+In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the segments are linked on li1 at alternate ends. R0 and R1 are metal1 pads on the free heads of the first and last segment. Both heads of each dummy are tied to the ring. The drawn uhrpoly is 0.16 um shorter than the l of the size table, because Magic counts 80 nm of each head into the body, so that the extracted L equals l. A res row takes one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and the reader refuses any other.
 
 The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances.
 
@@ -34,19 +37,19 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 | layer | use |
 |---|---|
 | poly | gates of a stack, joined across the gaps between active units and taken up by a spine in each gap |
-| li1 | source rail of the row, drain and gate contacts, dummy shorts |
-| met1 | guard ring, drain and gate stubs |
+| li1 | source rail of the row, drain and gate contacts, dummy shorts, resistor links and dummy ties |
+| met1 | guard ring, drain and gate stubs, resistor ports |
 | met2 | the IN and OUT tracks above the row, with the port labels |
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
-The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build.
+The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The check runs after every cell has been written, because a cell that has been through Magic's DRC check loses its poly resistors from later extraction and their URPM implant from later GDS.
 
 ## Files
 
 | path | content |
 |---|---|
-| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror |
+| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror, resistor |
 | `primitives/` | reference size table and the Magic build script |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
