@@ -26,6 +26,7 @@ The build needs Magic, ngspice and tclsh 8.6, and the layout checks Python 3 wit
 | `quad_p`, `quad_plvt` | cross-coupled input quad of pfet_01v8 or pfet_01v8_lvt units, ABBA over BAAB, ports DA, DB, GA, GB, S and B |
 | `mim_2x2` | 2x2 active MiM units (1.24 pF) between TOP and BOT, in a ring of 12 dummy units |
 | `mim_4x4` | 4x4 active MiM units (4.96 pF, the channel's feedback capacitor) between TOP and BOT, in a ring of 20 dummy units |
+| `res_xhigh` | four res_xhigh_po segments of 0.35 by 10 um in series from R0 to R1, a dummy segment at each end of the row, p-tap guard ring as port SUB |
 
 A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
 
@@ -35,6 +36,8 @@ The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of fo
 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
+In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the segments are linked on li1 at alternate ends. R0 and R1 are metal1 pads on the free heads of the first and last segment. Both heads of each dummy are tied to the ring. The drawn uhrpoly is 0.16 um shorter than the l of the size table, because Magic counts 80 nm of each head into the body, so that the extracted L equals l. A res row takes one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and the reader refuses any other.
+
 The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances.
 
 ## Layout
@@ -42,13 +45,13 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 | layer | use |
 |---|---|
 | poly | gates of a stack, joined across the gaps between active units and taken up by a spine in each gap |
-| li1 | source rail of the row, drain and gate contacts, dummy shorts |
-| met1 | guard ring, drain and gate stubs |
+| li1 | source rail of the row, drain and gate contacts, dummy shorts, resistor links and dummy ties |
+| met1 | guard ring, drain and gate stubs, resistor ports |
 | met2 | the IN and OUT tracks above the row, with the port labels |
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
-The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build.
+The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The check runs after every cell has been written, because a cell that has been through Magic's DRC check loses its poly resistors from later extraction and their URPM implant from later GDS.
 
 ## Layout checks
 
@@ -68,7 +71,7 @@ A missing file, an empty device list and an extraction line that is not read eac
 
 | path | content |
 |---|---|
-| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror |
+| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror, resistor |
 | `primitives/` | reference size table and the Magic build script |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
 | `benches/` | ngspice decks, one for each bench of the specification |
