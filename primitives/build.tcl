@@ -54,7 +54,8 @@ proc build {root} {
         }
         load $cell
         cellname delete ${cell}_flat
-        puts "built $cell ([join [dict get $row pattern] /])"
+        set pattern [dict get $row pattern]
+        puts "built $cell[expr {$pattern eq {} ? {} : " ([join $pattern /])"}]"
     }
 }
 

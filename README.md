@@ -8,12 +8,12 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, and the layout checks Python 3 with KLayout's `klayout.db` module. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end `SIGNOFF OPEN` today, because the rows listed in `signoff/pending` are not built yet.
+The build needs Magic, ngspice and tclsh 8.6, and the layout checks Python 3 with KLayout's `klayout.db` module. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
 
-`.ci/run` builds, runs the tests, runs both sign-off configurations whole and prints `signoff/pending`.
+`.ci/run` builds, runs the tests and the layout checks, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs both sign-off configurations whole and prints `signoff/pending`.
 
 ## Library
 
