@@ -26,6 +26,31 @@ proc naptile::mirror::drain_contact {x height y} {
     naptile::rect mcon [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
 }
 
+# gates of a dummy at x0 taken out on its outer side (-1 left, 1 right) to a
+# spine that rises to top; paint is a command prefix taking layer and box
+proc naptile::mirror::dummy_gate {paint x0 row side top} {
+    variable outer
+    variable spine
+    set w [dict get $row w_nm]
+    set l [dict get $row l_nm]
+    set gates [naptile::leaf::gate_rows $l [dict get $row stack]]
+    set endcap $naptile::leaf::endcap
+    if {$side < 0} {
+        set x1 [expr {$x0 - $outer}]
+        set x2 [expr {$x0 - $endcap}]
+        set x [expr {$x1 + $spine / 2}]
+    } else {
+        set x1 [expr {$x0 + $w + $endcap}]
+        set x2 [expr {$x0 + $w + $outer}]
+        set x [expr {$x2 - $spine / 2}]
+    }
+    foreach y $gates {
+        {*}$paint poly $x1 $y $x2 [expr {$y + $l}]
+    }
+    {*}$paint poly [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $top
+    return $x
+}
+
 proc naptile::mirror::via {x y} {
     naptile::rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
@@ -86,19 +111,7 @@ proc naptile::mirror::build {cell row} {
     set dummy_x {}
     foreach i [list 0 $last] side {-1 1} {
         set x0 [expr {$i * $pitch}]
-        if {$side < 0} {
-            set x1 [expr {$x0 - $outer}]
-            set x2 [expr {$x0 - $endcap}]
-            set x [expr {$x1 + $spine / 2}]
-        } else {
-            set x1 [expr {$x0 + $w + $endcap}]
-            set x2 [expr {$x0 + $w + $outer}]
-            set x [expr {$x2 - $spine / 2}]
-        }
-        foreach y $gates {
-            naptile::rect poly $x1 $y $x2 [expr {$y + $l}]
-        }
-        naptile::rect poly [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
+        set x [dummy_gate naptile::rect $x0 $row $side $contact_y]
         gate_contact $x $contact_y
         naptile::rect locali [expr {$x0 + 60}] 0 [expr {$x0 + $w - 60}] $height
         lappend dummy_x $x

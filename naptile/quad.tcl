@@ -4,7 +4,6 @@
 namespace eval naptile::quad {
     # nm
     variable gap 1100
-    variable outer 450
     variable ring_margin 500
     variable via_row 290
     variable track 300
@@ -17,7 +16,7 @@ namespace eval naptile::quad {
 }
 
 # box in the lower row's frame, reflected into the upper row when flip is set
-proc naptile::quad::box {layer flip x1 y1 x2 y2} {
+proc naptile::quad::box {flip layer x1 y1 x2 y2} {
     variable mirror_top
     if {$flip} {
         lassign [list [expr {$mirror_top - $y2}] [expr {$mirror_top - $y1}]] y1 y2
@@ -28,26 +27,25 @@ proc naptile::quad::box {layer flip x1 y1 x2 y2} {
 # poly contact with its local interconnect at the contact row; metal taps it
 # up to a track, a dummy's stays on li1
 proc naptile::quad::gate_contact {flip x y {metal 1}} {
-    box poly $flip [expr {$x - 135}] [expr {$y - 80}] [expr {$x + 135}] [expr {$y + 250}]
-    box locali $flip [expr {$x - 130}] [expr {$y - 80}] [expr {$x + 130}] [expr {$y + 250}]
-    box pc $flip [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
+    box $flip poly [expr {$x - 135}] [expr {$y - 80}] [expr {$x + 135}] [expr {$y + 250}]
+    box $flip locali [expr {$x - 130}] [expr {$y - 80}] [expr {$x + 130}] [expr {$y + 250}]
+    box $flip pc [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
     if {$metal} {
-        box mcon $flip [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
+        box $flip mcon [expr {$x - 85}] $y [expr {$x + 85}] [expr {$y + 170}]
     }
 }
 
 # metal-1 stub from the contact row up to a track, with its via
 proc naptile::quad::stub {flip x contact_y track_y} {
     variable track
-    box metal1 $flip [expr {$x - 130}] [expr {$contact_y - 60}] [expr {$x + 130}] [expr {$track_y + $track + 40}]
-    box via1 $flip [expr {$x - 130}] [expr {$track_y + $track / 2 - 130}] \
+    box $flip metal1 [expr {$x - 130}] [expr {$contact_y - 60}] [expr {$x + 130}] [expr {$track_y + $track + 40}]
+    box $flip via1 [expr {$x - 130}] [expr {$track_y + $track / 2 - 130}] \
         [expr {$x + 130}] [expr {$track_y + $track / 2 + 130}]
 }
 
 # one row in the lower row's frame: slots are D, A or B from left to right
 proc naptile::quad::row {flip slots row} {
     variable gap
-    variable outer
     variable stub_offset
     variable spine_step
     variable via_row
@@ -76,21 +74,10 @@ proc naptile::quad::row {flip slots row} {
 
         # dummies: source and drain shorted on li1, gate spine outside the row
         if {$slot eq "D"} {
-            if {$i == 0} {
-                set x1 [expr {$x0 - $outer}]
-                set x2 [expr {$x0 - $endcap}]
-                set x [expr {$x1 + $spine / 2}]
-            } else {
-                set x1 [expr {$x0 + $w + $endcap}]
-                set x2 [expr {$x0 + $w + $outer}]
-                set x [expr {$x2 - $spine / 2}]
-            }
-            foreach y $gates {
-                box poly $flip $x1 $y $x2 [expr {$y + $l}]
-            }
-            box poly $flip [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
+            set x [naptile::mirror::dummy_gate [list naptile::quad::box $flip] $x0 $row \
+                [expr {$i == 0 ? -1 : 1}] $contact_y]
             gate_contact $flip $x $contact_y 0
-            box locali $flip [expr {$x0 + 60}] 0 [expr {$x0 + $w - 60}] $height
+            box $flip locali [expr {$x0 + 60}] 0 [expr {$x0 + $w - 60}] $height
             lappend ties [list $i $x $x0]
             continue
         }
@@ -98,28 +85,27 @@ proc naptile::quad::row {flip slots row} {
         # gate brought out into the gap on the left of the unit
         set x [expr {$x0 - $reach + $spine / 2}]
         foreach y $gates {
-            box poly $flip [expr {$x - $spine / 2}] $y [expr {$x0 - $endcap}] [expr {$y + $l}]
+            box $flip poly [expr {$x - $spine / 2}] $y [expr {$x0 - $endcap}] [expr {$y + $l}]
         }
-        box poly $flip [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
+        box $flip poly [expr {$x - $spine / 2}] [lindex $gates 0] [expr {$x + $spine / 2}] $contact_y
         gate_contact $flip $x $contact_y
         lappend taps G$slot $x
 
         # drain up to the contact row
         set x [expr {$x0 + $drain_dx}]
-        box locali $flip [expr {$x - 130}] [expr {$height - 100}] [expr {$x + 130}] [expr {$contact_y + 250}]
-        box mcon $flip [expr {$x - 85}] $contact_y [expr {$x + 85}] [expr {$contact_y + 170}]
+        box $flip locali [expr {$x - 130}] [expr {$height - 100}] [expr {$x + 130}] [expr {$contact_y + 250}]
+        box $flip mcon [expr {$x - 85}] $contact_y [expr {$x + 85}] [expr {$contact_y + 170}]
         lappend taps D$slot $x
 
         # source rail contact
         set x [expr {$x0 + $middle}]
-        box mcon $flip [expr {$x - 85}] 60 [expr {$x + 85}] 230
+        box $flip mcon [expr {$x - 85}] 60 [expr {$x + 85}] 230
     }
     return [list $taps $ties]
 }
 
 proc naptile::quad::build {cell row} {
     variable gap
-    variable outer
     variable ring_margin
     variable via_row
     variable track
@@ -182,6 +168,7 @@ proc naptile::quad::build {cell row} {
     }
 
     # ring, with room on the left for the strap that joins the two source rails
+    set outer $naptile::mirror::outer
     set strap_x2 [expr {-$outer - $ring_margin}]
     set strap_x1 [expr {$strap_x2 - $source_strap}]
     set left [expr {$strap_x1 - $ring_margin}]
@@ -192,8 +179,8 @@ proc naptile::quad::build {cell row} {
     # source rails on li1 and metal 1 under the active units, joined on the left
     set rail_x2 [expr {($last - 1) * $pitch + $w - 60}]
     foreach flip {0 1} {
-        naptile::quad::box locali $flip [expr {$pitch + 60}] -20 $rail_x2 310
-        naptile::quad::box metal1 $flip $strap_x1 -20 $rail_x2 310
+        box $flip locali [expr {$pitch + 60}] -20 $rail_x2 310
+        box $flip metal1 $strap_x1 -20 $rail_x2 310
     }
     naptile::rect metal1 $strap_x1 -20 $strap_x2 [expr {$mirror_top + 20}]
 
@@ -202,11 +189,11 @@ proc naptile::quad::build {cell row} {
         foreach tie $row_ties {
             lassign $tie i x x0
             if {$i == 0} {
-                box locali $flip [expr {$ix1 - 100}] -20 [expr {$x0 + $w - 60}] 310
-                box locali $flip [expr {$ix1 - 100}] [expr {$contact_y - 80}] [expr {$x + 130}] [expr {$contact_y + 250}]
+                box $flip locali [expr {$ix1 - 100}] -20 [expr {$x0 + $w - 60}] 310
+                box $flip locali [expr {$ix1 - 100}] [expr {$contact_y - 80}] [expr {$x + 130}] [expr {$contact_y + 250}]
             } else {
-                box locali $flip [expr {$x0 + 60}] -20 [expr {$ix2 + 100}] 310
-                box locali $flip [expr {$x - 130}] [expr {$contact_y - 80}] [expr {$ix2 + 100}] [expr {$contact_y + 250}]
+                box $flip locali [expr {$x0 + 60}] -20 [expr {$ix2 + 100}] 310
+                box $flip locali [expr {$x - 130}] [expr {$contact_y - 80}] [expr {$ix2 + 100}] [expr {$contact_y + 250}]
             }
         }
     }
