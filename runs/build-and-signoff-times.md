@@ -28,4 +28,4 @@ Every row was met at every CI corner after extraction. The worst mirror error wa
 | `mirror_p1to4_sigma` | 1.66 % |
 | `quad_sigma` (quad_plvt, 10/2 um units, 400 nA a side) | 1.55 mV |
 
-`signoff sim signoff/primitives.toml mimarrays --corner C` gave C(mim_4x4) = 5.010 pF at tt, 5.665 pF at ss_cold (cap high) and 4.397 pF at ff_hot (cap low) on the extracted netlists. `signoff sim signoff/primitives.toml quad --corner C` gave a sigma of 1.05 mV for quad_p and 1.55 mV for quad_plvt at every corner.
+On the same clone, `signoff sim signoff/primitives.toml mimarrays --corner C` gave C(mim_4x4) = 5.010 pF at tt, 5.665 pF at ss_cold (cap high) and 4.397 pF at ff_hot (cap low) on the extracted netlists, and `signoff sim signoff/primitives.toml quad --corner C` gave an offset sigma in 40 samples of 1.05 mV for quad_p at tt and sf_cold, and 1.55 mV (tt) and 1.56 mV (sf_cold) for quad_plvt.
