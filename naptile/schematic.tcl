@@ -27,32 +27,32 @@ proc naptile::schematic::stack {prefix drain gate rail body device w l stack} {
     return $lines
 }
 
-# mirror: IN is the diode (group A), OUT the output (group B), and a dummy stack
-# at both ends of every row with its gates and both ends on the rail
-proc naptile::schematic::mirror {cell row} {
-    set pattern [dict get $row pattern]
-    set device [dict get $row device]
-    set rail [rail $device]
-    set w [dict get $row w]
-    set l [dict get $row l]
-    set stack [dict get $row stack]
-    set lines [list "* $cell: [dict get $row ratio] mirror, pattern $pattern" \
-        ".subckt $cell IN OUT $rail"]
+# stacks of every row of the pattern between a dummy at each end; nets maps
+# each slot letter to the drain, gate and source of its stack
+proc naptile::schematic::rows {row nets body} {
+    set lines {}
     set r 0
-    foreach slots $pattern {
-        set units [list D {*}[split $slots ""] D]
+    foreach slots [dict get $row pattern] {
         set x 0
-        foreach unit $units {
-            switch -- $unit {
-                A {set drain IN; set gate IN}
-                B {set drain OUT; set gate IN}
-                D {set drain $rail; set gate $rail}
-            }
-            lappend lines {*}[stack "u${r}_$x" $drain $gate $rail $rail $device $w $l $stack]
+        foreach unit [list D {*}[split $slots ""] D] {
+            lassign [dict get $nets $unit] drain gate source
+            lappend lines {*}[stack "u${r}_$x" $drain $gate $source $body [dict get $row device] \
+                [dict get $row w] [dict get $row l] [dict get $row stack]]
             incr x
         }
         incr r
     }
+    return $lines
+}
+
+# mirror: IN is the diode (group A), OUT the output (group B), and a dummy stack
+# at both ends of every row with its gates and both ends on the rail
+proc naptile::schematic::mirror {cell row} {
+    set pattern [dict get $row pattern]
+    set rail [rail [dict get $row device]]
+    set lines [list "* $cell: [dict get $row ratio] mirror, pattern $pattern" \
+        ".subckt $cell IN OUT $rail"]
+    lappend lines {*}[rows $row [list A [list IN IN $rail] B [list OUT IN $rail] D [list $rail $rail $rail]] $rail]
     lappend lines ".ends $cell"
     return [join $lines \n]\n
 }
@@ -69,26 +69,9 @@ proc naptile::schematic::device {cell row} {
 # sources on S; dummies at both ends of each row with every terminal on B
 proc naptile::schematic::quad {cell row} {
     set pattern [dict get $row pattern]
-    set device [dict get $row device]
-    set w [dict get $row w]
-    set l [dict get $row l]
-    set stack [dict get $row stack]
     set lines [list "* $cell: cross-coupled quad, rows [join $pattern /]" \
         ".subckt $cell DA DB GA GB S B"]
-    set r 0
-    foreach slots $pattern {
-        set x 0
-        foreach unit [list D {*}[split $slots ""] D] {
-            switch -- $unit {
-                A {lassign {DA GA S} drain gate source}
-                B {lassign {DB GB S} drain gate source}
-                D {lassign {B B B} drain gate source}
-            }
-            lappend lines {*}[stack "u${r}_$x" $drain $gate $source B $device $w $l $stack]
-            incr x
-        }
-        incr r
-    }
+    lappend lines {*}[rows $row {A {DA GA S} B {DB GB S} D {B B B}} B]
     lappend lines ".ends $cell"
     return [join $lines \n]\n
 }
