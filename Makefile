@@ -4,16 +4,23 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 PYTHON ?= python3
 
-SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl primitives/sizes.tbl
-CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' primitives/sizes.tbl)
+# size tables to build; make SIZES=path/to/table builds a table of one's own
+SIZES ?= primitives/sizes.tbl primitives/sweep.tbl
+SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl $(SIZES)
+CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' $(SIZES))
 
-.PHONY: all test check-layout signoff clean lef
+.PHONY: all test check-layout signoff clean lef FORCE
 
 all: build/primitives.stamp
 
-build/primitives.stamp: $(SOURCES)
+# rewritten only when the list of tables changes, so that a new SIZES rebuilds
+build/sizes.list: FORCE
 	@mkdir -p build
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null > build/primitives.log 2>&1 \
+	@echo "$(SIZES)" | cmp -s - $@ || echo "$(SIZES)" > $@
+
+build/primitives.stamp: $(SOURCES) build/sizes.list
+	@mkdir -p build
+	SIZES="$(SIZES)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null > build/primitives.log 2>&1 \
 		|| { tail -n 30 build/primitives.log; exit 1; }
 	@grep '^built ' build/primitives.log
 	@touch $@

@@ -4,14 +4,22 @@ namespace eval naptile {
     variable made {}
 }
 
-# leaf cells are drawn once in a session and then reused
+# leaf cells are drawn once for each folder that a session writes to, so
+# that every folder holds the leaves of its own cells
 proc naptile::drawn {name} {
     variable made
-    if {$name in $made} {
+    set key [file join [pwd] $name]
+    if {$key in $made} {
         return 1
     }
-    lappend made $name
+    lappend made $key
     return 0
+}
+
+# half of a length, down to the grid
+proc naptile::half {nm} {
+    variable grid
+    return [expr {$nm / (2 * $grid) * $grid}]
 }
 
 proc naptile::iu {nm} {
@@ -51,13 +59,15 @@ proc naptile::place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [iu $x] [iu $y]
 }
 
-# a port on metal; index fixes the order of the subcircuit pins
-proc naptile::pin {name layer x1 y1 x2 y2 index {use signal}} {
+# a port of the row on metal, numbered, directed and used as its kind's
+# port list says
+proc naptile::pin {row name layer x1 y1 x2 y2} {
+    lassign [port_of $row $name] index direction use
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     label $name c $layer
     port $name make $index
     port $name use $use
-    port $name class inout
+    port $name class $direction
 }
 
 proc naptile::finish {name} {

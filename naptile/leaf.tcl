@@ -16,12 +16,11 @@ namespace eval naptile::leaf {
 }
 
 proc naptile::leaf::layers {device} {
-    switch -- $device {
-        nfet_01v8     {return {diff ndiff contact ndc fet nfet well {}}}
-        pfet_01v8     {return {diff pdiff contact pdc fet pfet well nwell}}
-        pfet_01v8_lvt {return {diff pdiff contact pdc fet pfetlvt well nwell}}
+    set layers {}
+    foreach key {diff contact fet well} {
+        dict set layers $key [naptile::kit::fact $device $key]
     }
-    error "no leaf layers for device $device"
+    return $layers
 }
 
 # strip height for a stack of gates of length l
@@ -118,7 +117,7 @@ proc naptile::leaf::prepare {row} {
     set device [dict get $row device]
     set unit unit_${device}_w[dict get $row w_nm]_l[dict get $row l_nm]_s[dict get $row stack]
     mos $unit $device [dict get $row w_nm] [dict get $row l_nm] [dict get $row stack]
-    set ring_type [expr {[string match pfet* $device] ? "ntap" : "ptap"}]
+    set ring_type [naptile::kit::fact $device tap]
     naptile::ring::pieces $ring_type
     return [list $unit $ring_type]
 }

@@ -74,6 +74,11 @@ proc naptile::mim::landing {x y} {
     naptile::rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a MiM array has neither diffusion nor a ring
+proc naptile::mim::frame {row} {
+    return [dict create ring {} diffusion {}]
+}
+
 proc naptile::mim::build {cell row} {
     variable border
     variable landing_offset
@@ -147,10 +152,10 @@ proc naptile::mim::build {cell row} {
     naptile::rect metal4 [expr {$spine_x - $half_spine}] [expr {$py + $cy - $half_strap}] \
         [expr {$spine_x + $half_spine}] $top
 
-    naptile::pin TOP metal4 [expr {$spine_x - $half_spine}] [expr {$top - $lead}] \
-        [expr {$spine_x + $half_spine}] $top 1
-    naptile::pin BOT metal3 [expr {$spine_x - 1000}] -$border [expr {$spine_x + 1000}] \
-        [expr {300 - $border}] 2
+    naptile::pin $row TOP metal4 [expr {$spine_x - $half_spine}] [expr {$top - $lead}] \
+        [expr {$spine_x + $half_spine}] $top
+    naptile::pin $row BOT metal3 [expr {$spine_x - 1000}] -$border [expr {$spine_x + 1000}] \
+        [expr {300 - $border}]
     naptile::finish $cell
     return $cell
 }

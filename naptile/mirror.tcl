@@ -55,22 +55,43 @@ proc naptile::mirror::via {x y} {
     naptile::rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
 
-proc naptile::mirror::build {cell row} {
+# slots, heights and ring of a mirror row, in nm, without drawing
+proc naptile::mirror::frame {row} {
     variable gap
-    variable spine
     variable outer
     variable ring_margin
     variable via_row
     variable track
     variable track_gap
 
+    set w [dict get $row w_nm]
+    set slots [list D {*}[split [lindex [dict get $row pattern] 0] ""] D]
+    set last [expr {[llength $slots] - 1}]
+    set pitch [expr {$w + $gap}]
+    set height [naptile::leaf::height [dict get $row l_nm] [dict get $row stack]]
+    set contact_y [expr {$height + $via_row}]
+    set out_y [expr {$height + 900}]
+    set in_y [expr {$out_y + $track + $track_gap}]
+    set ring_box [list [expr {-$outer - $ring_margin}] -$ring_margin \
+        [expr {$last * $pitch + $w + $outer + $ring_margin}] [expr {$in_y + $track + $ring_margin}]]
+    set diffusion {}
+    for {set i 0} {$i <= $last} {incr i} {
+        lappend diffusion [list [expr {$i * $pitch}] 0 [expr {$i * $pitch + $w}] $height]
+    }
+    return [dict create slots $slots last $last pitch $pitch height $height \
+        contact_y $contact_y out_y $out_y in_y $in_y ring_box $ring_box \
+        ring [naptile::ring::inner {*}$ring_box] diffusion $diffusion]
+}
+
+proc naptile::mirror::build {cell row} {
+    variable spine
+    variable track
+
     set pattern [dict get $row pattern]
-    set device [dict get $row device]
     set w [dict get $row w_nm]
     set l [dict get $row l_nm]
     set stack [dict get $row stack]
-    set pfet [string match pfet* $device]
-    set rail_name [expr {$pfet ? "VDD" : "VSS"}]
+    set rail_name [naptile::kit::fact [dict get $row device] rail]
     if {[llength $pattern] != 1} {
         error "mirror $cell: only one-row patterns are tiled, not $pattern"
     }
@@ -78,15 +99,11 @@ proc naptile::mirror::build {cell row} {
     lassign [naptile::leaf::prepare $row] unit ring_type
     naptile::newcell $cell
 
-    set slots [list D {*}[split [lindex $pattern 0] ""] D]
-    set last [expr {[llength $slots] - 1}]
-    set pitch [expr {$w + $gap}]
-    set height [naptile::leaf::height $l $stack]
+    set frame [frame $row]
+    foreach key {slots last pitch height contact_y out_y in_y} {
+        set $key [dict get $frame $key]
+    }
     set gates [naptile::leaf::gate_rows $l $stack]
-    set endcap $naptile::leaf::endcap
-    set contact_y [expr {$height + $via_row}]
-    set out_y [expr {$height + 900}]
-    set in_y [expr {$out_y + $track + $track_gap}]
 
     # units
     for {set i 0} {$i <= $last} {incr i} {
@@ -120,7 +137,7 @@ proc naptile::mirror::build {cell row} {
     # drains of the active units up to their tracks
     set stubs {}
     for {set i 1} {$i < $last} {incr i} {
-        set x [expr {$i * $pitch + $w / 2}]
+        set x [expr {$i * $pitch + [naptile::half $w]}]
         drain_contact $x $height $contact_y
         lappend stubs $x [expr {[lindex $slots $i] eq "A" ? $in_y : $out_y}]
     }
@@ -140,10 +157,7 @@ proc naptile::mirror::build {cell row} {
     naptile::rect metal2 $tx1 $in_y $tx2 [expr {$in_y + $track}]
 
     # ring, with the source rail and the dummy gates tied to it
-    set left [expr {-$outer - $ring_margin}]
-    set right [expr {$last * $pitch + $w + $outer + $ring_margin}]
-    set edges [naptile::ring::around $ring_type $left -$ring_margin $right \
-        [expr {$in_y + $track + $ring_margin}]]
+    set edges [naptile::ring::around $ring_type {*}[dict get $frame ring_box]]
     lassign $edges ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
     naptile::rect locali [expr {$ix1 - 100}] -20 [expr {$ix2 + 100}] 310
     foreach x $dummy_x side {-1 1} {
@@ -154,10 +168,10 @@ proc naptile::mirror::build {cell row} {
         }
     }
 
-    # ports in the order of the schematic
-    naptile::pin IN metal2 $tx1 $in_y [expr {$tx1 + 600}] [expr {$in_y + $track}] 1
-    naptile::pin OUT metal2 $tx1 $out_y [expr {$tx1 + 600}] [expr {$out_y + $track}] 2
-    naptile::ring::port $ring_type $edges $rail_name 3 [expr {$pfet ? "power" : "ground"}]
+    # ports
+    naptile::pin $row IN metal2 $tx1 $in_y [expr {$tx1 + 600}] [expr {$in_y + $track}]
+    naptile::pin $row OUT metal2 $tx1 $out_y [expr {$tx1 + 600}] [expr {$out_y + $track}]
+    naptile::ring::port $ring_type $edges $row $rail_name
 
     naptile::finish $cell
     return $cell

@@ -5,13 +5,8 @@ namespace eval naptile {
     variable grid 5
 }
 
-foreach part {sizes arrange schematic} {
+# the drawing procedures need magic only when they are called, so tclsh
+# loads them too for the frames that the size reader checks
+foreach part {kit ports sizes arrange schematic symbol draw leaf ring mirror device quad mim res build} {
     source [file join $naptile::here $part.tcl]
-}
-
-# layout parts need magic
-if {[info commands box] ne "" && [info commands paint] ne ""} {
-    foreach part {draw leaf ring mirror device quad mim res} {
-        source [file join $naptile::here $part.tcl]
-    }
 }

@@ -63,7 +63,7 @@ proc naptile::quad::row {flip slots row} {
     # the upper row takes its spine and drain stub one step further out, so
     # that no stub of one row meets a stub of the other
     set reach [expr {$endcap + $spine + ($flip ? $spine_step : 0)}]
-    set middle [expr {$w / 2 / 5 * 5}]
+    set middle [naptile::half $w]
     set drain_dx [expr {$flip ? $middle + $stub_offset : $middle - $stub_offset}]
 
     set taps {}
@@ -104,19 +104,60 @@ proc naptile::quad::row {flip slots row} {
     return [list $taps $ties]
 }
 
-proc naptile::quad::build {cell row} {
+# rows, tracks and ring of a quad, in nm, without drawing; the upper row's
+# boxes are reflected about mirror_top
+proc naptile::quad::frame {row} {
     variable gap
     variable ring_margin
     variable via_row
     variable track
     variable track_pitch
     variable source_strap
+
+    set w [dict get $row w_nm]
+    set pitch [expr {$w + $gap}]
+    set height [naptile::leaf::height [dict get $row l_nm] [dict get $row stack]]
+    set contact_y [expr {$height + $via_row}]
+    set first_track [expr {$contact_y + 610}]
+    set nets {DA DB GA GB}
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net [expr {$first_track + [dict size $tracks] * $track_pitch}]
+    }
+    # the channel is symmetric about its middle, so the reflected contact
+    # row lands as far above the top track as the lower one sits below the first
+    set mirror_top [expr {2 * $contact_y + 2 * 610 + ([llength $nets] - 1) * $track_pitch + $track}]
+    set upper [expr {$mirror_top - $height}]
+
+    set rows {}
+    set diffusion {}
+    foreach slots [dict get $row pattern] y [list 0 $upper] {
+        set slots [list D {*}[split $slots ""] D]
+        lappend rows $slots
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            lappend diffusion [list [expr {$i * $pitch}] $y [expr {$i * $pitch + $w}] [expr {$y + $height}]]
+        }
+    }
+    set last [expr {[llength [lindex $rows 0]] - 1}]
+
+    # room on the left for the strap that joins the two source rails
+    set outer $naptile::mirror::outer
+    set strap_x2 [expr {-$outer - $ring_margin}]
+    set strap_x1 [expr {$strap_x2 - $source_strap}]
+    set ring_box [list [expr {$strap_x1 - $ring_margin}] -$ring_margin \
+        [expr {$last * $pitch + $w + $outer + $ring_margin}] [expr {$mirror_top + $ring_margin}]]
+    return [dict create pitch $pitch height $height contact_y $contact_y nets $nets \
+        tracks $tracks mirror_top $mirror_top upper $upper rows $rows last $last \
+        strap_x1 $strap_x1 strap_x2 $strap_x2 ring_box $ring_box \
+        ring [naptile::ring::inner {*}$ring_box] diffusion $diffusion]
+}
+
+proc naptile::quad::build {cell row} {
+    variable track
     variable mirror_top
 
     set pattern [dict get $row pattern]
     set w [dict get $row w_nm]
-    set l [dict get $row l_nm]
-    set stack [dict get $row stack]
     if {[llength $pattern] != 2} {
         error "quad $cell: two rows are tiled, not $pattern"
     }
@@ -124,30 +165,17 @@ proc naptile::quad::build {cell row} {
     lassign [naptile::leaf::prepare $row] unit ring_type
     naptile::newcell $cell
 
-    set pitch [expr {$w + $gap}]
-    set height [naptile::leaf::height $l $stack]
-    set contact_y [expr {$height + $via_row}]
-    set first_track [expr {$contact_y + 610}]
-    set nets {DA DB GA GB}
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net [expr {$first_track + [llength [dict keys $tracks]] * $track_pitch}]
+    set frame [frame $row]
+    foreach key {pitch height contact_y nets tracks mirror_top upper rows last strap_x1 strap_x2} {
+        set $key [dict get $frame $key]
     }
-    # the channel is symmetric about its middle, so the reflected contact
-    # row lands as far above the top track as the lower one sits below the first
-    set mirror_top [expr {2 * $contact_y + 2 * 610 + ([llength $nets] - 1) * $track_pitch + $track}]
-    set upper [expr {$mirror_top - $height}]
 
     # units
-    set rows {}
-    foreach slots $pattern y [list 0 $upper] {
-        set slots [list D {*}[split $slots ""] D]
-        lappend rows $slots
+    foreach slots $rows y [list 0 $upper] {
         for {set i 0} {$i < [llength $slots]} {incr i} {
             naptile::place $unit [expr {$i * $pitch}] $y
         }
     }
-    set last [expr {[llength [lindex $rows 0]] - 1}]
 
     # gates, drains and dummies of both rows, stubs up to the tracks
     set xs {}
@@ -167,13 +195,8 @@ proc naptile::quad::build {cell row} {
         naptile::rect metal2 $tx1 $y $tx2 [expr {$y + $track}]
     }
 
-    # ring, with room on the left for the strap that joins the two source rails
-    set outer $naptile::mirror::outer
-    set strap_x2 [expr {-$outer - $ring_margin}]
-    set strap_x1 [expr {$strap_x2 - $source_strap}]
-    set left [expr {$strap_x1 - $ring_margin}]
-    set right [expr {$last * $pitch + $w + $outer + $ring_margin}]
-    set edges [naptile::ring::around $ring_type $left -$ring_margin $right [expr {$mirror_top + $ring_margin}]]
+    # ring
+    set edges [naptile::ring::around $ring_type {*}[dict get $frame ring_box]]
     lassign $edges ix1 iy1 ix2 iy2
 
     # source rails on li1 and metal 1 under the active units, joined on the left
@@ -198,15 +221,14 @@ proc naptile::quad::build {cell row} {
         }
     }
 
-    # ports in the order of the schematic
-    set index 0
+    # ports
     foreach net $nets {
         set y [dict get $tracks $net]
-        naptile::pin $net metal2 $tx1 $y [expr {$tx1 + 600}] [expr {$y + $track}] [incr index]
+        naptile::pin $row $net metal2 $tx1 $y [expr {$tx1 + 600}] [expr {$y + $track}]
     }
-    set middle [expr {$mirror_top / 2 / 5 * 5}]
-    naptile::pin S metal1 $strap_x1 [expr {$middle - 150}] $strap_x2 [expr {$middle + 150}] [incr index]
-    naptile::ring::port $ring_type $edges B [incr index]
+    set middle [naptile::half $mirror_top]
+    naptile::pin $row S metal1 $strap_x1 [expr {$middle - 150}] $strap_x2 [expr {$middle + 150}]
+    naptile::ring::port $ring_type $edges $row B
 
     naptile::finish $cell
     return $cell

@@ -7,10 +7,22 @@ namespace eval naptile::res {
     variable ring_margin 600
 }
 
-proc naptile::res::build {cell row} {
+# segments and ring of a resistor, in nm, without drawing; the segments
+# are poly, so the ring encloses no diffusion
+proc naptile::res::frame {row} {
     variable gap
     variable ring_margin
+    set w [dict get $row w_nm]
+    set last [expr {[dict get $row stack] + 1}]
+    set pitch [expr {$w + $gap}]
+    set height [naptile::leaf::segment_height [dict get $row l_nm]]
+    set right [expr {$last * $pitch + $w}]
+    set ring_box [list -$ring_margin -$ring_margin [expr {$right + $ring_margin}] [expr {$height + $ring_margin}]]
+    return [dict create last $last pitch $pitch height $height right $right \
+        ring_box $ring_box ring [naptile::ring::inner {*}$ring_box] diffusion {}]
+}
 
+proc naptile::res::build {cell row} {
     set w [dict get $row w_nm]
     set l [dict get $row l_nm]
     set segments [dict get $row stack]
@@ -18,14 +30,15 @@ proc naptile::res::build {cell row} {
 
     set segment segment_res_xhigh_po_w${w}_l$l
     naptile::leaf::segment $segment $w $l
-    naptile::ring::pieces ptap
+    set ring_type [naptile::kit::fact [dict get $row device] tap]
+    naptile::ring::pieces $ring_type
     naptile::newcell $cell
 
-    set last [expr {$segments + 1}]
-    set pitch [expr {$w + $gap}]
-    set height [naptile::leaf::segment_height $l]
+    set frame [frame $row]
+    foreach key {last pitch height right} {
+        set $key [dict get $frame $key]
+    }
     set upper [expr {$height - $head}]
-    set right [expr {$last * $pitch + $w}]
 
     # segments, with the dummies in the first and last slot
     for {set i 0} {$i <= $last} {incr i} {
@@ -39,26 +52,23 @@ proc naptile::res::build {cell row} {
     }
 
     # ring, with both heads of each dummy tied to it on li1
-    set edges [naptile::ring::around ptap -$ring_margin -$ring_margin \
-        [expr {$right + $ring_margin}] [expr {$height + $ring_margin}]]
+    set edges [naptile::ring::around $ring_type {*}[dict get $frame ring_box]]
     lassign $edges ix1 iy1 ix2 iy2
     foreach y [list 0 $upper] {
         naptile::rect locali [expr {$ix1 - 100}] $y 0 [expr {$y + $head}]
         naptile::rect locali $right $y [expr {$ix2 + 100}] [expr {$y + $head}]
     }
 
-    # ports on the free heads, in the order of the schematic
-    set index 1
+    # ports on the free heads
     foreach {name slot y} [list R0 1 0 R1 $segments [expr {$segments % 2 ? $upper : 0}]] {
         set x1 [expr {$slot * $pitch}]
-        set x [expr {$x1 + $w / 2}]
+        set x [expr {$x1 + [naptile::half $w]}]
         set yc [expr {$y + $head / 2}]
         naptile::rect mcon [expr {$x - 85}] [expr {$yc - 85}] [expr {$x + 85}] [expr {$yc + 85}]
         naptile::rect metal1 $x1 $y [expr {$x1 + $w}] [expr {$y + $head}]
-        naptile::pin $name metal1 $x1 $y [expr {$x1 + $w}] [expr {$y + $head}] $index
-        incr index
+        naptile::pin $row $name metal1 $x1 $y [expr {$x1 + $w}] [expr {$y + $head}]
     }
-    naptile::ring::port ptap $edges SUB 3 ground
+    naptile::ring::port $ring_type $edges $row SUB
 
     naptile::finish $cell
     return $cell

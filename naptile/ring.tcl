@@ -10,11 +10,8 @@ namespace eval naptile::ring {
 }
 
 proc naptile::ring::layers {type} {
-    switch -- $type {
-        ptap {return {diff psd contact psc well {}}}
-        ntap {return {diff nsd contact nsc well nwell}}
-    }
-    error "no guard ring of type $type (ptap or ntap)"
+    return [dict create diff [naptile::kit::tap $type diff] contact [naptile::kit::tap $type contact] \
+        well [naptile::kit::tap $type well]]
 }
 
 proc naptile::ring::piece_name {type part} {
@@ -67,9 +64,9 @@ proc naptile::ring::pieces {type} {
     return $names
 }
 
-# ring whose inner edge encloses the rectangle x1 y1 x2 y2, grown to whole
-# pieces; painted into the current cell, returns the inner and outer edges
-proc naptile::ring::around {type x1 y1 x2 y2} {
+# inner and outer edges of a ring whose inner edge encloses the rectangle
+# x1 y1 x2 y2, grown to whole pieces about its centre
+proc naptile::ring::inner {x1 y1 x2 y2} {
     variable pitch
     variable band
     set nx [expr {int(ceil(double($x2 - $x1) / $pitch))}]
@@ -80,6 +77,39 @@ proc naptile::ring::around {type x1 y1 x2 y2} {
     set iy1 [expr {$iy1 - $iy1 % 5}]
     set ix2 [expr {$ix1 + $nx * $pitch}]
     set iy2 [expr {$iy1 + $ny * $pitch}]
+    return [list $ix1 $iy1 $ix2 $iy2 [expr {$ix1 - $band}] [expr {$iy1 - $band}] \
+        [expr {$ix2 + $band}] [expr {$iy2 + $band}]]
+}
+
+# largest distance, nm, from a point of the boxes to the nearest contact of
+# the ring with these edges; the contacts stop cut_side short of the band's
+# inner edge, and the distance within a box peaks at the point nearest the
+# ring's centre
+proc naptile::ring::farthest {edges boxes} {
+    variable cut_side
+    lassign $edges ix1 iy1 ix2 iy2
+    set cx [expr {($ix1 + $ix2) / 2.0}]
+    set cy [expr {($iy1 + $iy2) / 2.0}]
+    set worst 0
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set x [expr {min(max($cx, $x1), $x2)}]
+        set y [expr {min(max($cy, $y1), $y2)}]
+        set distance [expr {min($x - $ix1, $ix2 - $x, $y - $iy1, $iy2 - $y) + $cut_side}]
+        set worst [expr {max($worst, $distance)}]
+    }
+    return $worst
+}
+
+# ring of pieces around x1 y1 x2 y2, painted into the current cell; returns
+# the edges as inner does
+proc naptile::ring::around {type x1 y1 x2 y2} {
+    variable pitch
+    variable band
+    set edges [inner $x1 $y1 $x2 $y2]
+    lassign $edges ix1 iy1 ix2 iy2
+    set nx [expr {($ix2 - $ix1) / $pitch}]
+    set ny [expr {($iy2 - $iy1) / $pitch}]
 
     set edge_h [piece_name $type edge_h]
     set edge_v [piece_name $type edge_v]
@@ -98,17 +128,16 @@ proc naptile::ring::around {type x1 y1 x2 y2} {
     naptile::place $corner $ix2 [expr {$iy1 - $band}]
     naptile::place $corner [expr {$ix1 - $band}] $iy2
     naptile::place $corner $ix2 $iy2
-    return [list $ix1 $iy1 $ix2 $iy2 [expr {$ix1 - $band}] [expr {$iy1 - $band}] \
-        [expr {$ix2 + $band}] [expr {$iy2 + $band}]]
+    return $edges
 }
 
-# n-well over an n-tap ring and a port on the lower left of its metal 1;
-# edges as returned by around
-proc naptile::ring::port {type edges name index {use signal}} {
+# n-well over an n-tap ring and a port of the row on the lower left of its
+# metal 1; edges as returned by around
+proc naptile::ring::port {type edges row name} {
     lassign $edges ix1 iy1 ix2 iy2 ox1 oy1 ox2 oy2
     if {[dict get [layers $type] well] ne ""} {
         naptile::rect nwell [expr {$ox1 - 250}] [expr {$oy1 - 250}] [expr {$ox2 + 250}] [expr {$oy2 + 250}]
     }
     naptile::rect metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
-    naptile::pin $name metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}] $index $use
+    naptile::pin $row $name metal1 $ox1 $oy1 [expr {$ox1 + 2000}] [expr {$oy1 + 340}]
 }

@@ -3,15 +3,11 @@
 namespace eval naptile::schematic {}
 
 proc naptile::schematic::model {device} {
-    return sky130_fd_pr__$device
+    return [naptile::kit::fact $device model]
 }
 
-# supply of the rail that a mirror's sources, dummies and body sit on
-proc naptile::schematic::rail {device} {
-    if {[string match nfet* $device]} {
-        return VSS
-    }
-    return VDD
+proc naptile::schematic::header {cell row} {
+    return ".subckt $cell [naptile::port_names $row]"
 }
 
 # series stack from the rail (source end) to drain; returns device lines
@@ -49,9 +45,8 @@ proc naptile::schematic::rows {row nets body} {
 # at both ends of every row with its gates and both ends on the rail
 proc naptile::schematic::mirror {cell row} {
     set pattern [dict get $row pattern]
-    set rail [rail [dict get $row device]]
-    set lines [list "* $cell: [dict get $row ratio] mirror, pattern $pattern" \
-        ".subckt $cell IN OUT $rail"]
+    set rail [naptile::kit::fact [dict get $row device] rail]
+    set lines [list "* $cell: [dict get $row ratio] mirror, pattern $pattern" [header $cell $row]]
     lappend lines {*}[rows $row [list A [list IN IN $rail] B [list OUT IN $rail] D [list $rail $rail $rail]] $rail]
     lappend lines ".ends $cell"
     return [join $lines \n]\n
@@ -59,7 +54,7 @@ proc naptile::schematic::mirror {cell row} {
 
 # single unit with its body as a port
 proc naptile::schematic::device {cell row} {
-    set lines [list "* $cell: one unit of [dict get $row stack] series gates" ".subckt $cell D G S B"]
+    set lines [list "* $cell: one unit of [dict get $row stack] series gates" [header $cell $row]]
     lappend lines {*}[stack u D G S B [dict get $row device] [dict get $row w] [dict get $row l] [dict get $row stack]]
     lappend lines ".ends $cell"
     return [join $lines \n]\n
@@ -69,8 +64,7 @@ proc naptile::schematic::device {cell row} {
 # sources on S; dummies at both ends of each row with every terminal on B
 proc naptile::schematic::quad {cell row} {
     set pattern [dict get $row pattern]
-    set lines [list "* $cell: cross-coupled quad, rows [join $pattern /]" \
-        ".subckt $cell DA DB GA GB S B"]
+    set lines [list "* $cell: cross-coupled quad, rows [join $pattern /]" [header $cell $row]]
     lappend lines {*}[rows $row {A {DA GA S} B {DB GB S} D {B B B}} B]
     lappend lines ".ends $cell"
     return [join $lines \n]\n
@@ -80,8 +74,7 @@ proc naptile::schematic::quad {cell row} {
 # units whose plates are both tied to BOT; the top plate comes first
 proc naptile::schematic::mim {cell row} {
     lassign [dict get $row array] across up
-    set lines [list "* $cell: [dict get $row ratio] MiM array with a ring of dummy units" \
-        ".subckt $cell TOP BOT"]
+    set lines [list "* $cell: [dict get $row ratio] MiM array with a ring of dummy units" [header $cell $row]]
     for {set y 0} {$y < $up + 2} {incr y} {
         for {set x 0} {$x < $across + 2} {incr x} {
             set active [expr {$x > 0 && $x <= $across && $y > 0 && $y <= $up}]
@@ -100,8 +93,7 @@ proc naptile::schematic::res {cell row} {
     set segments [dict get $row stack]
     set model [format "%s_%dp%02d" [model [dict get $row device]] \
         [expr {int([dict get $row w])}] [expr {round(fmod([dict get $row w], 1.0) * 100)}]]
-    set lines [list "* $cell: $segments res_xhigh_po segments in series between two dummies" \
-        ".subckt $cell R0 R1 SUB"]
+    set lines [list "* $cell: $segments res_xhigh_po segments in series between two dummies" [header $cell $row]]
     set below R0
     for {set s 0} {$s <= $segments + 1} {incr s} {
         if {$s == 0 || $s > $segments} {

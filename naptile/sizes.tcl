@@ -1,7 +1,6 @@
 # size table reader
 
 namespace eval naptile::sizes {
-    variable kits {sky130A}
     variable columns {cell kind device w l stack ratio rows iunit}
     # devices that each kind is tiled from
     variable kinds {
@@ -11,17 +10,6 @@ namespace eval naptile::sizes {
         mim    {cap_mim_m3_1}
         res    {res_xhigh_po}
     }
-    # smallest W and L of each device, um; the L of res_xhigh_po includes
-    # 80 nm of each head, so its uhrpoly is 0.35 um long at 0.51
-    variable smallest {
-        nfet_01v8     {0.42 0.15}
-        pfet_01v8     {0.42 0.15}
-        pfet_01v8_lvt {0.42 0.35}
-        cap_mim_m3_1  {1.0 1.0}
-        res_xhigh_po  {0.35 0.51}
-    }
-    # the kit models res_xhigh_po at these widths only
-    variable res_widths {0.35 0.69 1.41 2.85 5.73}
 }
 
 proc naptile::sizes::fail {where message} {
@@ -73,8 +61,6 @@ proc naptile::sizes::current {where row} {
 proc naptile::sizes::entry {where fields} {
     variable columns
     variable kinds
-    variable smallest
-    variable res_widths
 
     if {[llength $fields] != [llength $columns]} {
         fail $where "expected [llength $columns] fields ($columns), found [llength $fields]"
@@ -94,13 +80,17 @@ proc naptile::sizes::entry {where fields} {
     if {$device ni [dict get $kinds $kind]} {
         fail $where "device '$device' is not one of [dict get $kinds $kind]"
     }
-    foreach key {w l} least [dict get $smallest $device] {
+    set largest [expr {[naptile::kit::has $device largest] ? [naptile::kit::fact $device largest] : {{} {}}}]
+    foreach key {w l} least [naptile::kit::fact $device smallest] most $largest {
         set value [dict get $row $key]
         if {![string is double -strict $value]} {
             fail $where "[string toupper $key] '$value' is not a number"
         }
         if {$value < $least} {
             fail $where "[string toupper $key] $value um of $device is below $least um"
+        }
+        if {$most ne "" && $value > $most} {
+            fail $where "[string toupper $key] $value um of $device is above $most um, the largest that its models cover"
         }
         if {![on_grid $value]} {
             fail $where "[string toupper $key] $value um is off the 0.005 um grid"
@@ -111,7 +101,9 @@ proc naptile::sizes::entry {where fields} {
     switch -- $kind {
         mirror {
             whole $where $row stack
-            whole $where $row rows
+            if {[dict get $row rows] ne "1"} {
+                fail $where "a mirror row takes 1 row, not '[dict get $row rows]'; mirrors are tiled as one row between two dummies"
+            }
             if {![regexp {^([0-9]+):([0-9]+)$} [dict get $row ratio] -> a b]} {
                 fail $where "ratio '[dict get $row ratio]' is not written as A:B"
             }
@@ -156,18 +148,21 @@ proc naptile::sizes::entry {where fields} {
         res {
             unused $where $row {ratio rows iunit}
             whole $where $row stack
-            if {[lsearch -real $res_widths [dict get $row w]] < 0} {
-                fail $where "W [dict get $row w] um of res_xhigh_po is not one of the kit's widths $res_widths"
+            set widths [naptile::kit::fact $device widths]
+            if {[lsearch -real $widths [dict get $row w]] < 0} {
+                fail $where "W [dict get $row w] um of $device is not one of the kit's widths $widths"
             }
         }
     }
     return $row
 }
 
-# whole table or an error; nothing is written by the reader
-proc naptile::sizes::parse {text {source table}} {
-    variable kits
-    set kit ""
+# whole table or an error; nothing is written by the reader. A caller that
+# knows the kit passes it, and the text then holds rows only.
+proc naptile::sizes::parse {text {source table} {kit ""}} {
+    if {$kit ne "" && $kit ni $naptile::kit::names} {
+        fail $source "kit '$kit' is not one of $naptile::kit::names"
+    }
     set table [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -184,8 +179,8 @@ proc naptile::sizes::parse {text {source table}} {
             if {$kit ne ""} {
                 fail $where "kit given twice"
             }
-            if {[llength $line] != 2 || [lindex $line 1] ni $kits} {
-                fail $where "kit '[lrange $line 1 end]' is not one of $kits"
+            if {[llength $line] != 2 || [lindex $line 1] ni $naptile::kit::names} {
+                fail $where "kit '[lrange $line 1 end]' is not one of $naptile::kit::names"
             }
             set kit [lindex $line 1]
             continue
@@ -199,6 +194,7 @@ proc naptile::sizes::parse {text {source table}} {
             fail $where "cell $cell given twice"
         }
         dict set row kit $kit
+        dict set row where $where
         dict set table $cell $row
     }
     if {[dict size $table] == 0} {
@@ -213,25 +209,49 @@ proc naptile::sizes::read {path} {
     }
     set text [::read $channel]
     close $channel
-    return [parse $text [file tail $path]]
+    return [parse $text $path]
 }
 
-# size table with the placement pattern of every cell, or an error before
-# anything is written
+# every diffusion point of a frame must lie within reach of the ring's
+# contacts; returns the largest distance, nm
+proc naptile::sizes::latchup {frame} {
+    if {[dict get $frame diffusion] eq ""} {
+        return 0
+    }
+    set distance [naptile::ring::farthest [dict get $frame ring] [dict get $frame diffusion]]
+    set reach $naptile::kit::reach
+    if {$distance > $reach} {
+        error [format "diffusion lies %.3f um from the nearest ring contact, past the %.3f um latch-up limit (LU.2, LU.3); shorten L or the stack" \
+            [expr {$distance / 1000.0}] [expr {$reach / 1000.0}]]
+    }
+    return $distance
+}
+
+# size table with the placement pattern of every cell, or an
+# error before anything is written
 proc naptile::plan {path} {
-    set table [sizes::read $path]
+    return [arranged [sizes::read $path]]
+}
+
+proc naptile::arranged {table} {
     dict for {cell row} $table {
+        set where [dict get $row where]
         switch -- [dict get $row kind] {
             device {set pattern A}
             quad {set pattern [quad_pattern]}
             mim - res {set pattern {}}
             mirror {
                 if {[catch {balance [dict get $row a] [dict get $row b] [dict get $row rows]} pattern]} {
-                    error "size table $path: $cell: $pattern"
+                    sizes::fail $where "$cell: $pattern"
                 }
             }
         }
-        dict set table $cell pattern $pattern
+        dict set row pattern $pattern
+
+        if {[catch {sizes::latchup [[dict get $row kind]::frame $row]} message]} {
+            sizes::fail $where "$cell: $message"
+        }
+        dict set table $cell $row
     }
     return $table
 }

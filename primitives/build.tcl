@@ -1,66 +1,51 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/build.tcl
-# builds every primitive of the size table into build/
+# SIZES="primitives/sizes.tbl primitives/sweep.tbl" magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/build.tcl
+# builds every primitive of the size tables into build/, or into $BUILD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root naptile]
 package require naptile
 units internal
 snap internal
-drc style drc(full)
 drc off
 
-proc build {root} {
-    set plan [naptile::plan [file join $root primitives sizes.tbl]]
-
-    set build [file join $root build]
-    naptile::schematics $plan [file join $build spice]
-    foreach folder {mag gds lef ext} {
-        file mkdir [file join $build $folder]
-    }
-    cd [file join $build mag]
-
-    dict for {cell row} $plan {
-        naptile::[dict get $row kind]::build $cell $row
-        load $cell
-        flatten ${cell}_flat
-
-        # flat extraction for the layout checks
-        load ${cell}_flat
-        extract path [file join $build ext]
-        extract no all
-        extract all
-        file rename -force [file join $build ext ${cell}_flat.ext] [file join $build ext $cell.ext]
-
-        load $cell
-        gds write [file join $build gds $cell.gds]
-        lef write [file join $build lef $cell.lef]
-    }
-
-    # checked only after every cell is written, because a cell that has been
-    # through Magic's drc check loses its poly resistors from later extraction
-    # and its URPM implant from later GDS; flattened, because leaf cells alone
-    # break the latch-up rules that their ring satisfies in context
-    dict for {cell row} $plan {
-        load ${cell}_flat
-        select top cell
-        drc on
-        drc check
-        drc catchup
-        set count [drc listall count total]
-        set why [drc listall why]
-        drc off
-        if {![string is integer -strict $count] || $count != 0} {
-            error "$cell has $count magic drc errors: $why"
+proc build {tables build} {
+    set plan {}
+    foreach path $tables {
+        dict for {cell row} [naptile::plan $path] {
+            if {[dict exists $plan $cell]} {
+                error "size table [dict get $row where]: cell $cell is also in [dict get $plan $cell where]"
+            }
+            dict set plan $cell $row
         }
-        load $cell
-        cellname delete ${cell}_flat
+    }
+
+    set views {}
+    foreach view {mag gds lef spice xschem ext} {
+        dict set views $view [file join $build $view]
+        file delete -force [dict get $views $view]
+    }
+    naptile::views $plan $views
+
+    set results [naptile::check_rules [dict keys $plan] [dict get $views mag]]
+    set failed {}
+    dict for {cell row} $plan {
+        lassign [dict get $results $cell] count why
+        if {$count != 0} {
+            lappend failed "$cell has $count magic drc errors: $why"
+            continue
+        }
         set pattern [dict get $row pattern]
         puts "built $cell[expr {$pattern eq {} ? {} : " ([join $pattern /])"}]"
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
     }
 }
 
 # magic would stay at its prompt after an error, so leave with a status
-if {[catch {build $root} message]} {
+set tables [expr {[info exists env(SIZES)] ? $env(SIZES) : [file join $root primitives sizes.tbl]}]
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $root build]}]
+if {[catch {build $tables $build} message]} {
     puts stderr "build: $message"
     exit 1
 }

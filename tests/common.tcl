@@ -54,6 +54,26 @@ proc t::bench {deck} {
     return $values
 }
 
+# runs a Tcl script in magic with the kit loaded and naptile required;
+# returns the output, or an error with its tail when the script fails
+proc t::magic {script {environment {}}} {
+    global env root
+    set folder [t::tempdir]
+    set path [file join $folder script.tcl]
+    set channel [open $path w]
+    puts $channel [list lappend auto_path [file join $root naptile]]
+    puts $channel "package require naptile"
+    puts $channel [format {if {[catch %s message]} {puts "script failed: $message"; exit 1}} [list $script]]
+    puts $channel "quit -noprompt"
+    close $channel
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set failed [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $path << "" 2>@1} log]
+    if {$failed || [string match "*script failed:*" $log]} {
+        error "magic: [string range $log end-600 end]"
+    }
+    return $log
+}
+
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }

@@ -37,6 +37,11 @@ foreach {name row pattern} {
     "device in 2 rows"       "device_x device nfet_01v8 1.0 5.0 4 - 2 20n" "*a device row takes ratio - and 1 row*"
     "mirror without a ratio" "mirror_x mirror nfet_01v8 1.0 5.0 4 - 1 20n" "*ratio '-' is not written as A:B*"
     "unknown device"         "mirror_x mirror nfet_99v9 1.0 5.0 4 1:4 1 20n" "*device 'nfet_99v9'*"
+    "W just above 100 um"    "mirror_x mirror nfet_01v8 100.005 5.0 1 1:4 1 20n" "*W 100.005 um of nfet_01v8 is above 100 um*"
+    "L just above 100 um"    "device_x device pfet_01v8 1.0 100.005 1 - 1 20n" "*L 100.005 um of pfet_01v8 is above 100 um*"
+    "a mirror in two rows"   "mirror_x mirror nfet_01v8 1.0 5.0 4 2:2 2 20n" "*a mirror row takes 1 row, not '2'*"
+    "MiM W just below 1.0"   "mim_x mim cap_mim_m3_1 0.995 5.0 - 2x2 - -" "*W 0.995 um of cap_mim_m3_1 is below 1.0 um*"
+    "res L just below 0.51"  "res_x res res_xhigh_po 0.35 0.505 1 - - -" "*L 0.505 um of res_xhigh_po is below 0.51 um*"
 } {
     t::check "sizes: $name is refused" [list t::refuses \
         [list naptile::sizes::parse [t::table $row]] $pattern]
@@ -82,4 +87,67 @@ foreach {name file} {
         }
         t::expect {![file exists $folder]} "$folder was written before the error: $message"
     }} $file]
+}
+
+t::check "sizes: a caller's kit takes rows alone" {
+    set row [dict get [naptile::sizes::parse $t::good call sky130A] mirror_x]
+    t::expect {[dict get $row kit] eq "sky130A" && [dict get $row where] eq "call:1"} "$row"
+    t::refuses {naptile::sizes::parse $t::good call nokit} "*kit 'nokit' is not one of sky130A*"
+    t::refuses {naptile::sizes::parse "kit sky130A\n$t::good" call sky130A} "*call:1: kit given twice*"
+    t::refuses {naptile::sizes::parse "mirror_x mirror nfet_01v8 1.0 5.0 4 1:4 1" call sky130A} "*call:1: expected 9 fields*"
+}
+
+# a ring of 10 um inside and boxes whose nearest points to its centre lie
+# 1500 nm and 5000 nm from its inner edge
+set t::ring {0 0 10000 10000 -340 -340 10340 10340}
+set t::near {1000 1000 1500 1500}
+set t::middle {4000 4000 6000 6000}
+
+t::check "sizes: the farthest diffusion point is found in either order of the boxes" {
+    foreach boxes [list [list $t::near $t::middle] [list $t::middle $t::near]] {
+        set distance [naptile::ring::farthest $t::ring $boxes]
+        t::expect {$distance == 5085} "$distance nm for $boxes"
+    }
+}
+
+t::check "sizes: a point exactly at the latch-up reach passes, 5 nm past it fails" {
+    # a box reaching 14830 nm in from the left side of a 40 um ring lies
+    # 14915 nm from the contacts there, and farther from the other sides
+    set ring {0 0 40000 40000 -340 -340 40340 40340}
+    set distance [naptile::sizes::latchup [dict create ring $ring diffusion {{5000 5000 14830 35000}}]]
+    t::expect {$distance == 14915} "$distance"
+    t::refuses {naptile::sizes::latchup [dict create ring $ring diffusion {{5000 5000 14835 35000}}]} \
+        "*diffusion lies 14.920 um from the nearest ring contact, past the 14.915 um latch-up limit*"
+}
+
+t::check "sizes: the longest gate of the sweep's long mirror reads, 0.5 um more is refused" {
+    naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 25.5 1 2:3 1 20n" call sky130A]
+    t::refuses {naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 26.0 1 2:3 1 20n" call sky130A]} \
+        "*call:1: m: diffusion lies 15.085 um*"
+}
+
+t::check "kit: every device of every kind has its facts" {
+    dict for {kind devices} $naptile::sizes::kinds {
+        foreach device $devices {
+            naptile::kit::fact $device model
+            lassign [naptile::kit::fact $device smallest] w l
+            t::expect {$w > 0 && $l > 0} "$device smallest $w $l"
+            if {$kind in {mirror device quad}} {
+                foreach key {diff contact fet well tap rail rail_use largest} {
+                    naptile::kit::fact $device $key
+                }
+            }
+        }
+    }
+    t::refuses {naptile::kit::fact nfet_99v9 model} "*no device nfet_99v9*"
+}
+
+t::check "sizes: the latch-up distance of mirror_n3to5 matches a hand calculation" {
+    # strip 2 (60 + 170 + 100) + 4 x 5000 + 3 x 300 = 21560 nm tall; the ring
+    # asks for -500 to 21560 + 900 + 600 + 300 + 500 = 23860 and grows to 25
+    # pieces, 320 nm more at each end, so the strip's middle row lies
+    # 12500 nm from the bottom and top bands, 85 nm more from their contacts
+    set frame [naptile::mirror::frame [dict get $t::plan mirror_n3to5]]
+    set distance [naptile::sizes::latchup $frame]
+    t::expect {$distance == 12585} "$distance nm"
 }

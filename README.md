@@ -1,14 +1,15 @@
 # naptile
 
-    make               # every layout, schematic netlist and LEF of the library, into build/
-    make test          # the project's own tests
-    make check-layout  # centroid, row-end dummy and guard-ring checks of every built cell
+    make                             # every layout, schematic netlist, LEF and symbol of the library, into build/
+    make SIZES=path/to/table         # the same for a size table of one's own
+    make test                        # the project's own tests
+    make check-layout                # centroid, row-end dummy and guard-ring checks of every built cell
 
 naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`). Small leaf cells, painted box by box by the package's own procedures, are tiled into parameterised analog primitives. The primitives will in turn build one readout channel of the dual-slope current-to-digital converter of "Active CMOS Sensor Array for Electrochemical Biomolecular Detection" (section III.B).
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, and the layout checks Python 3 with KLayout's `klayout.db` module. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -32,7 +33,9 @@ A is the diode-connected input group (port IN) and B the output group (port OUT)
 
 In a quad the A units form one side of a differential pair (drain DA, gate GA) and the B units the other (DB, GB), with every source on S. Each row ends in a dummy on B, the n-well and its ring. The upper row is drawn as the mirror image of the lower one about a channel of four metal-2 tracks, and the two source rails meet in a metal-1 strap inside the ring on the left. A quad unit is 10/2 um, so that one side is W/L = 40/2 um as the integrator's input pair.
 
-The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The 5 um gate keeps every diffusion point within 15 um of the ring (latch-up rules LU.2 and LU.3), which an 8 um gate did not. The reader refuses a W or L off the 0.005 um grid or below the device's smallest size, zero units, a garbled row and a kit other than sky130A, before anything is written.
+The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit.
+
+The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid, below the device's smallest size or above the 100 um that the MOS models cover, zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes such a row at 17 um, so the reader is the stricter of the two.
 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
@@ -51,7 +54,67 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
-The build checks every cell with Magic's full rule deck, flattened, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The check runs after every cell has been written, because a cell that has been through Magic's DRC check loses its poly resistors from later extraction and their URPM implant from later GDS.
+The build checks every cell with Magic's full rule deck in a second Magic process, which loads the saved `.mag` files and flattens each cell, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The second process is needed because a DRC check in the drawing session strips the poly resistors from later extraction and their URPM implant from later GDS of the cells that it touched.
+
+## Ports
+
+Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`. The `.subckt` line of the schematic netlist, the numbered port labels of the layout (and so the LEF) and the pins of the xschem symbol all follow it.
+
+| kind | ports (direction, use) |
+|---|---|
+| mirror | IN (input), OUT (output), VSS or VDD (inout, ground or power, from the device's rail) |
+| device | D (inout), G (input), S (inout), B (inout) |
+| quad | DA, DB (output), GA, GB (input), S, B (inout) |
+| mim | TOP, BOT (inout) |
+| res | R0, R1 (inout), SUB (inout, ground) |
+
+The build writes an xschem symbol of every cell into `build/xschem/`. A symbol is a primitive in xschem's sense, so a schematic that places it is netlisted as a call of the cell (`x1 IN OUT VSS mirror_n1to4`) and the cell's own netlist from `build/spice/` is included in the deck.
+
+The facts of each device (Magic layers, tap type, rail and its use, SPICE model, smallest and largest W and L, resistor widths) are kept in one table, `naptile/kit.tcl`, which the reader, the leaf painters, the schematic writer and the tilers all read.
+
+## Using the library from Magic
+
+One call builds one primitive from the fields of one size-table row and writes its `.mag` (with its leaf cells), GDS, schematic netlist, LEF and xschem symbol into the folder given, after which the cell is checked with Magic's full rule deck and loaded. The kit is the one that Magic has loaded. Started in the top folder of a clone:
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+    % lappend auto_path naptile
+    % package require naptile
+    % naptile::primitive {mirror_n2to3 mirror nfet_01v8 1.5 2.0 2 2:3 1 50n} mine
+
+A row that the reader refuses writes nothing, and the error names the row as `naptile::primitive:1`. The call returns the path of the `.mag` file. For many cells, a size table of one's own is built with `make SIZES=path/to/table`, which writes into `build/` as `make` does for the reference table, and `make check-layout SIZES=path/to/table` checks them.
+
+## Size sweep
+
+`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own.
+
+| cell | what it exercises |
+|---|---|
+| `sweep_p2to3_odd` | pfet_01v8 2:3 mirror, W/L = 0.855/1.41 um (W an odd number of 5 nm steps), stack of four |
+| `sweep_device_p_odd` | pfet_01v8 device, W/L = 0.575/1.295 um, stack of two |
+| `sweep_n1to1_min` | nfet_01v8 at its smallest W/L = 0.42/0.15 um, one gate |
+| `sweep_device_p_min` | pfet_01v8 at its smallest W/L = 0.42/0.15 um, one gate |
+| `sweep_plvt1to4_min` | pfet_01v8_lvt 1:4 mirror at its smallest W/L = 0.42/0.35 um |
+| `sweep_n1to8` | nfet_01v8 1:8 mirror, W/L = 2/1 um, stack of two |
+| `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/25.5 um, 14.585 um from the ring's contacts, the longest gate that the reader accepts for this row |
+| `sweep_quad_n_odd` | nfet_01v8 quad of W/L = 1.005/0.505 um, stack of two |
+| `sweep_mim_min`, `sweep_mim_odd` | 2x2 MiM array of 1 x 1 um units, 3x1 array of 5.005 x 3.005 um units |
+| `sweep_res_min`, `sweep_res_wide` | one res_xhigh_po segment of 0.35 x 0.51 um, three of 1.41 x 5 um |
+
+## Adding a primitive
+
+A new kind touches these files:
+
+| file | change |
+|---|---|
+| `naptile/sizes.tcl` | the kind and its devices in `kinds`, the checks of its own columns in `entry`, its placement pattern in `naptile::arranged` |
+| `naptile/ports.tcl` | its ports, in subcircuit order |
+| `naptile/KIND.tcl` | `frame`, which returns the ring's edges and the diffusion boxes in nm without drawing, and `build`, which draws the cell from the leaf cells and labels each port with `naptile::pin` |
+| `naptile/schematic.tcl` | `schematic::KIND`, which writes the netlist from the size-table row alone |
+| `naptile/naptile.tcl` | the new file in the list of parts |
+| `naptile/kit.tcl` | a device that is not in the table yet |
+
+The new kind then needs a row in a size table, tests in `tests/`, its cells in `signoff/primitives.toml` and its committed LEF. The 5 nm grid, the ring pieces and the leaf cells stay as they are, the schematic is written without reading the layout, and the port order of a released kind stays fixed because LEF views and symbols depend on it.
 
 ## Layout checks
 
@@ -71,8 +134,8 @@ A missing file, an empty device list and an extraction line that is not read eac
 
 | path | content |
 |---|---|
-| `naptile/` | the Tcl package: size table reader, arrangement, schematic writer, painting, leaf cells, guard ring, mirror, resistor |
-| `primitives/` | reference size table and the Magic build script |
+| `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
+| `primitives/` | reference size table, size sweep and the Magic build script |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
