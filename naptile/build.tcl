@@ -55,11 +55,10 @@ proc naptile::extract_flat {cell folder} {
 }
 
 # Magic's full rule deck on a flattened copy of each cell, in a second magic
-# that loads the saved .mag files; in the drawing session a drc check strips
-# the poly resistors from later extraction and the resistor implant from
-# later GDS of the cells it touched. Flattened, because leaf cells alone
-# break the latch-up rules that their ring satisfies in context. Returns a
-# dict of cell to error count and reasons.
+# that loads the saved .mag files, so that the check reads what was written
+# and leaves the drawing session as it was. Flattened, because leaf cells
+# alone break the latch-up rules that their ring satisfies in context.
+# Returns a dict of cell to error count and reasons.
 proc naptile::check_rules {cells folder} {
     set magic [auto_execok magic]
     if {$magic eq ""} {

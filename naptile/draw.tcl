@@ -16,6 +16,26 @@ proc naptile::drawn {name} {
     return 0
 }
 
+# a cell taken out of the session, so that it is drawn anew; its parents
+# must have been taken out first
+proc naptile::discard {name} {
+    variable made
+    if {$name ni [cellname list allcells]} {
+        return
+    }
+    if {[cellname list self] eq $name} {
+        load naptile_scratch -silent
+    }
+    cellname delete $name
+    set kept {}
+    foreach key $made {
+        if {[file tail $key] ne $name} {
+            lappend kept $key
+        }
+    }
+    set made $kept
+}
+
 # half of a length, down to the grid
 proc naptile::half {nm} {
     variable grid

@@ -28,7 +28,12 @@ proc naptile::res::build {cell row} {
     set segments [dict get $row stack]
     set head $naptile::leaf::head
 
-    set segment segment_res_xhigh_po_w${w}_l$l
+    # Magic 8.3.629 leaves the URPM implant out of every GDS write of a cell
+    # after the first in a session, so each resistor draws its segment
+    # afresh under a name of its own
+    set segment ${cell}_segment
+    naptile::discard $cell
+    naptile::discard $segment
     naptile::leaf::segment $segment $w $l
     set ring_type [naptile::kit::fact [dict get $row device] tap]
     naptile::ring::pieces $ring_type

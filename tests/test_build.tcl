@@ -112,3 +112,25 @@ t::check "build: magic flags the long-gate row and passes one that the reader al
         "long_gate: [regexp -inline {drc long_gate [^\n]*} $log]"
     t::expect {[regexp {drc long_single 0 } $log]} "long_single: [regexp -inline {drc long_single [^\n]*} $log]"
 }
+
+t::check "build: resistors built one after another in a session keep their URPM implant" {
+    set folder [t::tempdir]
+    set calls {}
+    foreach fields {
+        {res_a res res_xhigh_po 0.35 4.0 2 - - -}
+        {res_b res res_xhigh_po 0.35 4.0 3 - - -}
+        {res_a res res_xhigh_po 0.35 4.0 2 - - -}
+    } {
+        lappend calls [list naptile::primitive $fields $folder]
+    }
+    t::magic [join $calls \n]
+    foreach cell {res_a res_b} {
+        set layers [exec python3 -c {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(" ".join(sorted(str(layout.get_info(i)) for i in layout.layer_indexes())))
+} [file join $folder $cell.gds]]
+        t::expect {"79/20" in $layers} "$cell.gds has no URPM (79/20): $layers"
+    }
+}

@@ -54,7 +54,9 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
-The build checks every cell with Magic's full rule deck in a second Magic process, which loads the saved `.mag` files and flattens each cell, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The second process is needed because a DRC check in the drawing session strips the poly resistors from later extraction and their URPM implant from later GDS of the cells that it touched.
+The build checks every cell with Magic's full rule deck in a second Magic process, which loads the saved `.mag` files and flattens each cell, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The second process reads what was saved and leaves the drawing session, which may be a user's, without flattened copies.
+
+Magic 8.3.629 leaves the URPM implant of a res_xhigh_po body out of every GDS write of a cell after the first in a session. Each resistor therefore draws its segment leaf afresh under a name of its own (`res_xhigh_segment`), and a test builds resistors one after another in one session and finds URPM in every GDS. A resistor cell whose GDS is written again by hand in the same session comes out without the implant.
 
 ## Ports
 
