@@ -248,9 +248,10 @@ proc naptile::arranged {table} {
         }
         dict set row pattern $pattern
 
-        if {[catch {sizes::latchup [[dict get $row kind]::frame $row]} message]} {
-            sizes::fail $where "$cell: $message"
+        if {[catch {sizes::latchup [[dict get $row kind]::frame $row]} distance]} {
+            sizes::fail $where "$cell: $distance"
         }
+        dict set row reach_nm $distance
         dict set table $cell $row
     }
     return $table

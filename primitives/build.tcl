@@ -34,8 +34,14 @@ proc build {tables build} {
             lappend failed "$cell has $count magic drc errors: $why"
             continue
         }
-        set pattern [dict get $row pattern]
-        puts "built $cell[expr {$pattern eq {} ? {} : " ([join $pattern /])"}]"
+        set line "built $cell"
+        if {[dict get $row pattern] ne ""} {
+            append line " ([join [dict get $row pattern] /])"
+        }
+        if {[dict get $row reach_nm] > 0} {
+            append line [format ", diffusion within %.3f um of a ring contact" [expr {[dict get $row reach_nm] / 1000.0}]]
+        }
+        puts $line
     }
     if {[llength $failed]} {
         error [join $failed \n]
