@@ -2,9 +2,11 @@
 # ends, between two dummy segments tied to SUB
 
 namespace eval naptile::res {
-    # nm
+    # nm; the heads' PSDM reaches 110 past them and the ring's 125 inside
+    # it, so a margin of 620 keeps the two at least 385 apart, past the 380
+    # of psdm.1, wherever the ring's rounding to whole pieces puts it
     variable gap 500
-    variable ring_margin 600
+    variable ring_margin 620
 }
 
 # segments and ring of a resistor, in nm, without drawing; the segments

@@ -151,3 +151,17 @@ t::check "sizes: the latch-up distance of mirror_n3to5 matches a hand calculatio
     set distance [naptile::sizes::latchup $frame]
     t::expect {$distance == 12585} "$distance nm"
 }
+
+t::check "size draw: one seed gives one table, and the reader takes every row" {
+    set first [exec tclsh scripts/size_draw.tcl 30 5 2>/dev/null]
+    set second [exec tclsh scripts/size_draw.tcl 30 5 2>/dev/null]
+    set other [exec tclsh scripts/size_draw.tcl 30 6 2>/dev/null]
+    t::expect {$first eq $second && $first ne $other} "draws differ for one seed or agree for two"
+    set table [naptile::arranged [naptile::sizes::parse $first draw]]
+    t::expect {[dict size $table] > 20} "[dict size $table] rows"
+}
+
+t::check "size draw: a garbled count is refused" {
+    t::expect {[catch {exec tclsh scripts/size_draw.tcl 3x 5 2>@1} message]} "accepted"
+    t::expect {[string match "*usage:*" $message]} $message
+}

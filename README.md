@@ -102,6 +102,9 @@ A row that the reader refuses writes nothing, and the error names the row as `na
 | `sweep_quad_n_odd` | nfet_01v8 quad of W/L = 1.005/0.505 um, stack of two |
 | `sweep_mim_min`, `sweep_mim_odd` | 2x2 MiM array of 1 x 1 um units, 3x1 array of 5.005 x 3.005 um units |
 | `sweep_res_min`, `sweep_res_wide` | one res_xhigh_po segment of 0.35 x 0.51 um, three of 1.41 x 5 um |
+| `sweep_res_psdm` | two segments of 5.73 x 1.625 um, where a ring margin of 600 nm left the heads' PSDM 375 nm from the ring's, under the 380 nm of psdm.1 |
+
+`tclsh scripts/size_draw.tcl COUNT SEED` prints a table of random rows within the reader's limits, leaving out and counting the rows that the reader refuses, for a wider probe than the sweep (`make SIZES=draw.tbl`). Its runs are scores recorded in `runs/`, and CI does not run it.
 
 ## Adding a primitive
 
@@ -138,6 +141,7 @@ A missing file, an empty device list and an extraction line that is not read eac
 |---|---|
 | `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep and the Magic build script |
+| `scripts/` | random size-table draw |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
