@@ -35,7 +35,7 @@ In a quad the A units form one side of a differential pair (drain DA, gate GA) a
 
 The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit.
 
-The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid, below the device's smallest size or above the 100 um that the MOS models cover, zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes such a row at 17 um, so the reader is the stricter of the two.
+The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid, below the device's smallest size or above the 100 um that the MOS models cover, zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um, so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
@@ -88,7 +88,7 @@ A row that the reader refuses writes nothing, and the error names the row as `na
 
 ## Size sweep
 
-`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own.
+`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes").
 
 | cell | what it exercises |
 |---|---|
