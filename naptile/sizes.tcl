@@ -72,6 +72,7 @@ proc naptile::sizes::entry {where fields} {
     if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
         fail $where "cell name '$cell' is not a lower-case identifier"
     }
+    set where "$where: $cell"
     set kind [dict get $row kind]
     if {![dict exists $kinds $kind]} {
         fail $where "kind '$kind' is not one of [dict keys $kinds]"

@@ -31,7 +31,7 @@ t::check "build: a mirror in two rows stops the table build before it writes" {
             primitives/build.tcl << "" 2>@1} log]} {
         error "the build passed"
     }
-    t::expect {[string match "*$table:4: a mirror row takes 1 row*" $log]} "message: [string range $log end-300 end]"
+    t::expect {[string match "*$table:4: two_rows: a mirror row takes 1 row*" $log]} "message: [string range $log end-300 end]"
     t::expect {![file exists $build]} "$build was written"
 }
 

@@ -21,7 +21,7 @@ t::check "sizes: a good row reads" {
 }
 
 foreach {name row pattern} {
-    "W off the grid"         "mirror_x mirror nfet_01v8 1.003 5.0 4 1:4 1 20n" "*W 1.003 um is off the 0.005 um grid*"
+    "W off the grid"         "mirror_x mirror nfet_01v8 1.003 5.0 4 1:4 1 20n" "*table:2: mirror_x: W 1.003 um is off the 0.005 um grid*"
     "L off the grid"         "mirror_x mirror nfet_01v8 1.0 5.002 4 1:4 1 20n" "*L 5.002 um is off the 0.005 um grid*"
     "W just below 0.42"      "mirror_x mirror nfet_01v8 0.415 5.0 4 1:4 1 20n" "*W 0.415 um of nfet_01v8 is below 0.42 um*"
     "L just below 0.15"      "mirror_x mirror pfet_01v8 1.0 0.145 4 1:4 1 20n" "*L 0.145 um of pfet_01v8 is below 0.15 um*"
