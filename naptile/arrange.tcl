@@ -68,7 +68,7 @@ proc naptile::arrange {na nb rows} {
 }
 
 # smallest whole multiple of a:b that balances in the given rows
-proc naptile::balance {a b rows {most 32}} {
+proc naptile::balance {a b rows {most 64}} {
     for {set k 1} {$k * ($a + $b) <= $most} {incr k} {
         if {![catch {arrange [expr {$k * $a}] [expr {$k * $b}] $rows} pattern]} {
             return $pattern
