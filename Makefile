@@ -9,7 +9,7 @@ SIZES ?= primitives/sizes.tbl primitives/sweep.tbl
 SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl $(SIZES)
 CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' $(SIZES))
 
-.PHONY: all test check-layout signoff clean lef FORCE
+.PHONY: all test check-layout design-point signoff clean lef FORCE
 
 all: build/primitives.stamp
 
@@ -34,6 +34,9 @@ test: all
 
 check-layout: all
 	$(PYTHON) checks/layout.py --build build $(CELLS)
+
+design-point:
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) scripts/design_point.tcl scripts/design_point.in signoff/corners-full.toml signoff/corners-ci.toml
 
 signoff: all
 	signoff run signoff/primitives.toml
