@@ -4,6 +4,7 @@
     make SIZES=path/to/table         # the same for a size table of one's own
     make test                        # the project's own tests
     make check-layout                # centroid, row-end dummy and guard-ring checks of every built cell
+    make design-point                # LSB, swing, ferrocene peaks, and Iref and frame margin at every full corner
 
 naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`). Small leaf cells, painted box by box by the package's own procedures, are tiled into parameterised analog primitives. The primitives will in turn build one readout channel of the dual-slope current-to-digital converter of "Active CMOS Sensor Array for Electrochemical Biomolecular Detection" (section III.B).
 
@@ -121,6 +122,10 @@ A new kind touches these files:
 
 The new kind then needs a row in a size table, tests in `tests/`, its cells in `signoff/primitives.toml` and its committed LEF. The 5 nm grid, the ring pieces and the leaf cells stay as they are, the schematic is written without reading the layout, and the port order of a released kind stays fixed because LEF views and symbols depend on it.
 
+## Design point
+
+`make design-point` runs `scripts/design_point.tcl` on `scripts/design_point.in`, `signoff/corners-full.toml` and `signoff/corners-ci.toml`, which may also be given as its three arguments. The input file holds one key, value and unit a line, and a missing key, an unknown key, a value that is not a number or a unit of the wrong kind stops the script with the file and line. The script prints the converter's figures, the ferrocene peaks of equation (1) of the paper against the LSB and the noise floor, and Iref, t2 at full scale and the frame margin at every corner of the full set. Iref is computed from the simulated resistance of one res_xhigh segment and from the temperature coefficients of the kit's two model cards of its body. ngspice runs one small deck for each process and r+c corner, in `build/design_point/`. The script exits non-zero when a frame margin is negative, when the CI corners lack the corner of the lowest or the highest Iref (matched by process, temperature, res, cap and supply), or when equation (1) misses the paper's own case of section IV.D by more than 0.5 pA. The figures and the findings on the temperature coefficient are in the report "Design point".
+
 ## Layout checks
 
 `make check-layout` runs `checks/layout.py` on every cell of the size table. It prints one line for each check and cell, marked `pass`, `FAIL` or `n/a`, and exits with a non-zero status if any check failed. Devices and their nets are read from `build/ext/CELL.ext`, Magic's extraction of the flattened cell, and the guard ring from `build/gds/CELL.gds`.
@@ -141,7 +146,7 @@ A missing file, an empty device list and an extraction line that is not read eac
 |---|---|
 | `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep and the Magic build script |
-| `scripts/` | random size-table draw |
+| `scripts/` | random size-table draw, design-point study and its inputs |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
