@@ -1,0 +1,144 @@
+namespace eval margin {
+    variable usage "usage: tclsh checks/margin.tcl FILE..."
+}
+
+# relative names are read from SIGNOFF_DIR when it is set
+proc margin::path {name} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return [file join $env(SIGNOFF_DIR) $name]
+    }
+    return $name
+}
+
+# expr reads a leading zero as octal, so the checked token goes through scan
+proc margin::number {token where} {
+    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]} {
+        set value [scan $token %g]
+        if {abs($value) <= 1.7976931348623157e308} {
+            return $value
+        }
+    } elseif {![regexp -nocase {^[-+]?(nan|inf)} $token]} {
+        error "$where: '$token' is not a number"
+    }
+    error "$where: value '$token' is not finite"
+}
+
+# rows of frequency, magnitude and phase in degrees, unwrapped from the first point
+proc margin::load {path} {
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot be read"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set line 0
+    set header 0
+    foreach text $lines {
+        incr line
+        set where "$path:$line"
+        set fields [regexp -all -inline {\S+} $text]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $rows] && !$header && [lindex $fields 0] eq "frequency"} {
+            set header 1
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "$where: expected 3 numbers (frequency, real, imaginary), found [llength $fields] fields"
+        }
+        lassign [lmap field $fields {number $field $where}] frequency real imaginary
+        if {$frequency <= 0} {
+            error "$where: frequency $frequency is not positive"
+        }
+        if {[llength $rows] && $frequency <= $last} {
+            error "$where: frequency $frequency does not rise above $last of the row before"
+        }
+        set principal [expr {atan2($imaginary, $real) * 45 / atan(1)}]
+        # a negative real part with a negative zero imaginary part gives -180
+        if {$principal <= -180} {
+            set principal 180.0
+        }
+        if {![llength $rows]} {
+            set phase $principal
+        } else {
+            set step [expr {$principal - $previous}]
+            while {$step > 180} {
+                set step [expr {$step - 360}]
+            }
+            while {$step <= -180} {
+                set step [expr {$step + 360}]
+            }
+            set phase [expr {$phase + $step}]
+        }
+        set previous $principal
+        set last $frequency
+        lappend rows [list $frequency [expr {hypot($real, $imaginary)}] $phase]
+    }
+    if {[llength $rows] < 2} {
+        error "$path: needs at least 2 rows of data, found [llength $rows]"
+    }
+    return $rows
+}
+
+# frequency and margin of each downward unity crossing; rising crossings are never read
+proc margin::crossings {rows} {
+    set found {}
+    foreach before [lrange $rows 0 end-1] after [lrange $rows 1 end] {
+        lassign $before f1 m1 p1
+        lassign $after f2 m2 p2
+        if {$m1 < 1 || $m2 >= 1} {
+            continue
+        }
+        # a zero magnitude lies at minus infinity in dB, so the crossing is at f1
+        set fraction 0.0
+        if {$m2 > 0} {
+            set fraction [expr {log10($m1) / (log10($m1) - log10($m2))}]
+        }
+        set position [expr {log10($f1) + $fraction * (log10($f2) - log10($f1))}]
+        set phase [expr {$p1 + $fraction * ($p2 - $p1)}]
+        lappend found [list [expr {10 ** $position}] [expr {180 + $phase}]]
+    }
+    return $found
+}
+
+# a file without a downward crossing counts as -180 at 0 Hz
+proc margin::smallest {names} {
+    variable usage
+    if {![llength $names]} {
+        error $usage
+    }
+    set least {}
+    set count 0
+    foreach name $names {
+        set found [crossings [load [path $name]]]
+        incr count [llength $found]
+        if {![llength $found]} {
+            set found {{0 -180}}
+        }
+        foreach crossing $found {
+            if {![llength $least] || [lindex $crossing 1] < [lindex $least 1]} {
+                set least $crossing
+            }
+        }
+    }
+    lassign $least hz deg
+    return [list $deg $hz $count]
+}
+
+# figures are printed in full, so that no rounding carries a margin across its limit
+proc margin::main {names} {
+    if {[catch {smallest $names} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result deg hz count
+    puts "pm_deg = $deg"
+    puts "pm_hz = $hz"
+    puts "crossings = $count"
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    margin::main $argv
+}

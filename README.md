@@ -135,6 +135,19 @@ A unit is one device, or a series chain of MOS or resistor devices joined by int
 
 A missing file, an empty device list and an extraction line that is not read each fail the check with their own message. A cell of one unit has no row to judge, and a cell with neither a ring nor a diffusion device has no ring to judge. Both are printed as `n/a`.
 
+## Phase margin
+
+`tclsh checks/margin.tcl FILE...` reads loop gains written by ngspice's `wrdata`, one complex vector a file as rows of frequency, real and imaginary part, and prints `pm_deg`, `pm_hz` and `crossings`. One header row starting with `frequency`, as written under `set wr_vecnames`, is skipped. A relative name is read from `SIGNOFF_DIR` when it is set. The loop gain T carries the sign that makes a negative-feedback loop positive real at low frequency, and its phase is unwrapped from the first row, whose principal value lies in (-180, 180] degrees.
+
+A downward crossing lies between two rows where |T| passes from at least 1 to below 1. Its frequency is interpolated linearly in log frequency on |T| in dB, its phase linearly in log frequency at that frequency, and its margin is 180 degrees plus that phase. `pm_deg` is the smallest margin over every crossing of every file, `pm_hz` its frequency and `crossings` the number read. A file without a downward crossing counts as -180 degrees at 0 Hz. Rising crossings are never read (design review, "Phase margin at a rising crossing"). The figures are printed in full, so that no rounding carries a margin across its limit.
+
+The script fails, naming the file and where there is one the line, on no file given, a missing file, a row that is not three finite numbers, a frequency that is not positive or does not rise, and a file of fewer than two rows. The tests hold the margin of two-pole loops sampled at 20 points a decade to within 0.05 degrees of the exact value. Two hazards remain, and each is a listed miss of the tests:
+
+| loop | reading |
+|---|---|
+| loop gain of the wrong sign, as from a probe put in backwards | 180 degrees too much, so an unstable loop passes |
+| phase turning by more than 180 degrees between two rows, as at a sharp resonance | off by 360 degrees |
+
 ## Files
 
 | path | content |
@@ -142,7 +155,7 @@ A missing file, an empty device list and an extraction line that is not read eac
 | `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep and the Magic build script |
 | `scripts/` | random size-table draw |
-| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds` |
+| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, and the phase margin of loop-gain files (`checks/margin.tcl`) |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations, the locked limits and corners, the pending list |
