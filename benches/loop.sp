@@ -39,6 +39,11 @@ Rs we electrode {rs}
 Cdl electrode 0 {cdl}
 Rct electrode 0 {rct}
 
+* at ff_hot in state 1 the default 100 direct iterations ran out and the gmin stepping that
+* followed drove the body of the compensation resistor out of range (an ngspice error, though
+* a true gmin step then converged); with 1000 the direct iteration converges at every corner
+.option itl1=1000
+
 .control
 set num_threads=1
 set wr_singlescale

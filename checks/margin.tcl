@@ -24,7 +24,8 @@ proc margin::number {token where} {
     error "$where: value '$token' is not finite"
 }
 
-# rows of frequency, magnitude and phase in degrees, unwrapped from the first point
+# rows of frequency, magnitude and phase in degrees, unwrapped from the first point, whose
+# phase is taken in -180 to below +180
 proc margin::load {path} {
     if {[catch {open $path r} channel]} {
         error "$path: cannot be read"
@@ -56,9 +57,11 @@ proc margin::load {path} {
             error "$where: frequency $frequency does not rise above $last of the row before"
         }
         set principal [expr {atan2($imaginary, $real) * 45 / atan(1)}]
-        # a negative real part with a negative zero imaginary part gives -180
-        if {$principal <= -180} {
-            set principal 180.0
+        # a negative real part gives +180 or -180 by the sign of a zero imaginary part; it is
+        # read as a lag, so that a loop of two integrators starts at -180 and a loop of the
+        # wrong sign reads a negative margin
+        if {$principal >= 180} {
+            set principal -180.0
         }
         if {![llength $rows]} {
             set phase $principal
@@ -113,6 +116,15 @@ proc margin::smallest {names} {
     set count 0
     foreach name $names {
         set found [crossings [load [path $name]]]
+        # a margin above 180 means a phase that leads at the crossing: a probe of the wrong
+        # sign, or a turn of more than 180 degrees between two points that the unwrapping
+        # took the short way round; neither can be read, so the file is refused
+        foreach crossing $found {
+            lassign $crossing hz deg
+            if {$deg > 180} {
+                error "[path $name]: margin [format %.1f $deg] degrees at [format %.4g $hz] Hz is above 180: the loop's sign or the phase between two points is in doubt"
+            }
+        }
         incr count [llength $found]
         if {![llength $found]} {
             set found {{0 -180}}

@@ -25,14 +25,26 @@ proc t::devices {text} {
     return $found
 }
 
-# runs a bench deck with the kit's tt models and the built schematics, returns name = value pairs
-proc t::bench {deck} {
+# runs a bench deck with the kit's tt models, the built schematics and the hand-written blocks
+# named, in a folder of its own that t::folder then holds; returns name = value pairs
+proc t::bench {deck {blocks {}}} {
     global env
+    variable folder
     set folder [t::tempdir]
     set lines [list "* [file tail $deck] on schematic netlists" \
         ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".param vdd=1.8"]
     foreach netlist [lsort [glob build/spice/*.spice]] {
         lappend lines ".include [file normalize $netlist]"
+    }
+    # a hand-written block's own includes name the same netlists, so they are left out
+    foreach block $blocks {
+        set channel [open $block r]
+        foreach line [split [read $channel] \n] {
+            if {![string match -nocase ".include *" $line]} {
+                lappend lines $line
+            }
+        }
+        close $channel
     }
     set channel [open $deck r]
     gets $channel
@@ -42,7 +54,12 @@ proc t::bench {deck} {
     set out [open $path w]
     puts $out [join $lines \n]
     close $out
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
+    # ngspice runs in the folder, so that the files a deck writes land there
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    if {$failed} {
         error "ngspice failed: [string range $log end-400 end]"
     }
     set values {}

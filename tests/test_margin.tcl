@@ -229,7 +229,8 @@ t::check "margin: an ngspice wrdata file with its header reads" {
     t::expect {abs([dict get $figures pm_deg] - $exact) < 0.2} "read [dict get $figures pm_deg], exact $exact"
 }
 
-# atan2 gives -180 for a negative zero; the first phase must start at +180 either way
+# atan2 gives -180 for a negative zero and +180 for a positive one; the first phase starts
+# at -180 either way, and the loop of two integrators reads its margin, about -10 degrees
 t::check "margin: the sign of a zero imaginary part at the first point does not matter" {
     set readings {}
     foreach zero {0.00000000e+00 -0.00000000e+00} {
@@ -240,6 +241,13 @@ t::check "margin: the sign of a zero imaginary part at the first point does not 
         lappend readings [dict get [t::margin $path] pm_deg]
     }
     t::expect {[lindex $readings 0] == [lindex $readings 1]} "read $readings"
+    t::expect {[lindex $readings 0] < -9 && [lindex $readings 0] > -12} "read $readings"
+}
+
+# two integrators and a zero: the phase starts at -180 and rises to -120 at the crossing
+t::check "margin: a loop of two integrators starting at -180 reads its margin of 60" {
+    set figures [t::margin [list [t::loop {t::drawn {-2 80 0 0 8 -320} {-2 -180 0 -120 8 -120}}]]]
+    t::expect {abs([dict get $figures pm_deg] - 60) < 1e-6} "read [dict get $figures pm_deg]"
 }
 
 t::check "margin: a relative name is read from SIGNOFF_DIR" {
@@ -272,27 +280,34 @@ foreach {name file pattern} {
     t::check "margin: $name is refused" [list t::refuses [list t::margin [list tests/cases/$file]] $pattern]
 }
 
-# hazards that the margin does not catch today
-lappend t::listed "margin: a loop of the wrong sign does not pass"
-lappend t::listed "margin: a phase turn of more than 180 degrees between two points is not misread"
+# a margin just under 180 is read, and one just over is refused: a phase that leads at a
+# downward crossing comes from a probe of the wrong sign or a misread phase turn
+foreach {phase verdict} {-1 179 1 refused} {
+    t::check "margin: a flat phase of $phase degrees at the crossing gives $verdict" [list apply {{phase verdict} {
+        set path [t::loop [list t::drawn {-2 40 8 -40} [list -2 $phase 8 $phase]]]
+        if {$verdict eq "refused"} {
+            t::refuses [list t::margin [list $path]] "*loop.data: margin 181.0 degrees at 1000 Hz is above 180*"
+        } else {
+            set figures [t::margin [list $path]]
+            t::expect {abs([dict get $figures pm_deg] - 179) < 1e-6} "read [dict get $figures pm_deg] degrees"
+        }
+    }} $phase $verdict]
+}
 
-# a probe put in backwards gives -T, whose phase starts at 180 and reads 180 too much
-t::check "margin: a loop of the wrong sign does not pass" {
+# a probe put in backwards gives -T, whose phase starts at 180 and would read 180 too much
+t::check "margin: a loop of the wrong sign is refused" {
     set p2 [t::second_pole 1e5 10 55.5]
     set command [list apply {{p2 f} {
         lassign [t::response 1e5 0 1 [list 10 $p2] $f] magnitude phase
         return [list $magnitude [expr {$phase + 180}]]
     }} $p2]
-    if {[catch {t::margin [t::loop $command]} figures]} {
-        t::expect {[string match "*loop.data*" $figures]} $figures
-    } else {
-        t::expect {[dict get $figures pm_deg] < 55} "read [dict get $figures pm_deg] degrees"
-    }
+    t::refuses [list t::margin [list [t::loop $command]]] "*loop.data: margin 235.* is above 180*"
 }
 
 # a pole pair of Q 1000 between two points turns the phase by about 179 degrees, and
-# the pole at 1 kHz adds 3; the unwrapping takes the shorter way round and reads 360 too much
-t::check "margin: a phase turn of more than 180 degrees between two points is not misread" {
+# the pole at 1 kHz adds 3; the unwrapping takes the shorter way round, which would read 360
+# too much, so the margin lands above 180 and the file is refused
+t::check "margin: a phase turn of more than 180 degrees between two points is refused, not misread" {
     set f0 [expr {10 ** 3.025}]
     set command [list apply {{f0 f} {
         lassign [t::response 1e5 0 1 {10 1e3} $f] magnitude phase
@@ -303,9 +318,6 @@ t::check "margin: a phase turn of more than 180 degrees between two points is no
     }} $f0]
     set fc [t::unity $command [expr {$f0 * 1.01}] 1e8]
     set exact [expr {180 + [lindex [{*}$command $fc] 1]}]
-    if {[catch {t::margin [t::loop $command]} figures]} {
-        t::expect {[string match "*loop.data*" $figures]} $figures
-    } else {
-        t::expect {abs([dict get $figures pm_deg] - $exact) < 1} "read [dict get $figures pm_deg] degrees, exact $exact"
-    }
+    t::expect {$exact < 180} "exact margin $exact"
+    t::refuses [list t::margin [list [t::loop $command]]] "*loop.data: margin * is above 180*"
 }

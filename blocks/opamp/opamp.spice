@@ -1,8 +1,8 @@
 * opamp: two-stage integrator amplifier, pfet_01v8_lvt input quad, Miller compensation
 .include ../../build/spice/mirror_p1to40.spice
 .include ../../build/spice/mirror_p1to60.spice
-.include ../../build/spice/quad_plvt.spice
-.include ../../build/spice/mirror_n1to1.spice
+.include ../../build/spice/quad_plvt_long.spice
+.include ../../build/spice/mirror_n1to1_wide.spice
 .include ../../build/spice/device_n_short.spice
 .include ../../build/spice/res_xhigh.spice
 .include ../../build/spice/mim_2x2.spice
@@ -13,14 +13,18 @@
 Xtail IBIAS TAIL VDD mirror_p1to40
 Xsource IBIAS OUT VDD mirror_p1to60
 
-* first stage
-Xquad DA DB INN INP TAIL VDD quad_plvt
-Xload DA DB VSS mirror_n1to1
+* first stage: 400 nA in four pfet_01v8_lvt units of W/L = 10/4 a side, in weak inversion,
+* sized for the offset (the input pair gives most of it); the load has two units of
+* W/L = 2/20 a side at 200 nA
+Xquad DA DB INN INP TAIL VDD quad_plvt_long
+Xload DA DB VSS mirror_n1to1_wide
 
-* second stage
+* second stage: W/L = 3/5 at 600 nA is the current density of the load, so DB sits at the
+* stage's gate voltage with no systematic offset; it is kept short for its fT and gate load
 Xstage OUT DB VSS VSS device_n_short
 
-* compensation
+* compensation: Cc of about 1.24 pF in series with about 230 kohm, above 1 / gm of the
+* second stage, which puts the zero in the left half-plane
 Xrc DB CZ VSS res_xhigh
 Xcc CZ OUT mim_2x2
 .ends opamp

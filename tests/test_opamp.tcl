@@ -1,0 +1,49 @@
+# the integrator amplifier: the crossover of its loop against the hand value
+
+# margin figures of a loop file, by the project's margin script
+proc t::loop_figures {path} {
+    set figures {}
+    foreach line [split [exec [info nameofexecutable] checks/margin.tcl $path] \n] {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# with the loop gain T = A Cf / (Cf + C_N) and A = gm1 / (s Cc) above the amplifier's first
+# pole, T falls through one at GBW Cf / (Cf + C_N), GBW = gm1 / (2 pi Cc); the zero of Rc
+# and the second pole sit near it, so the two agree to some tens of percent, and a factor
+# of 2 in the probe or a swapped capacitance falls outside
+t::check "opamp: crossover of the integrator loop at state 2 against GBW Cf / (Cf + C_N)" {
+    set values [t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice]
+    foreach name {gm1 cc cf ctotal} {
+        t::expect {[dict exists $values $name]} "no $name printed"
+    }
+    dict with values {}
+    t::expect {$cf > 4e-12 && $cf < 6e-12} "Cf $cf F, 16 units of about 0.31 pF"
+    t::expect {$cc > 1e-12 && $cc < 1.5e-12} "Cc $cc F, 4 units of about 0.31 pF"
+    t::expect {$ctotal > $cf && $ctotal < 1.3 * $cf} "Cf + C_N $ctotal F against Cf $cf F"
+    set hand [expr {$gm1 / (2 * acos(-1) * $cc) * $cf / $ctotal}]
+    set measured [dict get [t::loop_figures [file join $t::folder loop_t]] pm_hz]
+    t::expect {abs($measured / $hand - 1) < 0.35} "crossover $measured Hz, by hand $hand Hz"
+}
+
+# the case repeats the loop of benches/loop.sp; the bench itself at state 2 must cross at
+# the same frequency, so that the two cannot drift apart
+t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
+    t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice
+    set case [dict get [t::loop_figures [file join $t::folder loop_t]] pm_hz]
+    set channel [open benches/loop.sp r]
+    set text [read $channel]
+    close $channel
+    set count [regsub {\.param vagnd=0\.8 ibias=20n state=0 } $text {.param vagnd=0.8 ibias=20n state=2 } text]
+    t::expect {$count == 1} "the parameter line of benches/loop.sp was not found"
+    set deck [file join [t::tempdir] loop_state2.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    t::bench $deck blocks/opamp/opamp.spice
+    # loop_1 is the run at no input current
+    set bench [dict get [t::loop_figures [file join $t::folder loop_1]] pm_hz]
+    t::expect {abs($bench / $case - 1) < 0.01} "bench $bench Hz, case $case Hz"
+}
