@@ -10,9 +10,12 @@ fix, the test or run that covers it, and its status.
 
 The primitive library is built: leaf units, guard rings, ratioed
 common-centroid mirrors, cross-coupled input quads, MiM arrays, the resistor
-segment, their benches and the layout checks (build steps 1 and 2). The blocks
-that most findings concern do not exist yet, so those findings are open, and
-their status names the block and the build step whose test will cover them.
+segment, their benches and the layout checks (build steps 1 and 2). The
+design-point study and the integrator amplifier on schematic, with its
+operating-point, DC-gain, offset and loop benches, are built (build step 3 in
+part). The blocks that most other findings concern do not exist yet, so those
+findings are open, and their status names the block and the build step whose
+test will cover them.
 Build steps are numbered as in *naptile architecture*, section Build order.
 
 Findings
@@ -40,14 +43,23 @@ Findings
      - Amplifier operating-point bench at every corner, printing the
        source-drain voltage of the tail and the saturation margin of each
        device, and the ``dc_gain`` and ``offset_sigma`` rows.
-     - open, arrives with ``opamp`` (build step 3, operating-point bench at
-       every corner). The ``quad_plvt`` quad is built, and the ``quad`` bench
-       prints the source-gate voltage of each quad at 400 nA a side. At
-       VAGND the lvt quad needs 0.32 V (fs_hot) to 0.68 V (sf_cold), which
-       leaves at least 0.32 V for the tail. The pfet_01v8 quad needs 0.91 to
+     - met on the schematic of ``opamp``; its layout items stay on the
+       pending list until the amplifier is laid out. The ``op`` bench
+       prints the tail's source-drain voltage and the smallest saturation
+       margin over the amplifier's devices with the output at VAGND - 0.47
+       V, VAGND and VAGND + 0.47 V. Over the CI corners the tail keeps 323
+       mV (sf_cold) to 682 mV (fs_hot), the smallest margin is 211.7 mV
+       (fs_hot) against the limit of 0 of the project's row
+       ``opamp_headroom``, ``dc_gain`` is at least 90.4 dB and
+       ``offset_sigma`` is 1.31 mV (``signoff run signoff/channel.toml`` at
+       commit 4ae4eb7). With IBIAS at the ends of its spread the margin is
+       239.3 mV at ss_cold (13.9 nA) and 204.2 mV at ff_hot (29.7 nA)
+       (``signoff sim signoff/channel.toml op --corner C --schematic --at
+       ibias=I`` at commit 4ae4eb7). The ``quad`` bench of the library
+       gives the source-gate voltage of the lvt quad at VAGND as 0.32 V
+       (fs_hot) to 0.68 V (sf_cold), and of the pfet_01v8 quad as 0.91 to
        1.10 V at a common mode of 0.5 V (``signoff sim
-       signoff/primitives.toml quad --corner C`` for each CI corner, at
-       commit bfd30d1)
+       signoff/primitives.toml quad --corner C`` at commit bfd30d1)
    * - Input current outside t1
      - high
      - The electrode current still reaches Cf in decide, t2 and idle. At
@@ -89,8 +101,16 @@ Findings
      - ``supply_current`` row at ff_hot in CI, and the design-point script
        printing Iref at all 11 corners and failing when the CI set lacks the
        lowest or the highest.
-     - open, arrives with the design-point script (build step 3) and
-       ``channel`` (build step 5)
+     - partly covered. ``make design-point`` prints Iref at all 11 corners
+       (13.86 nA at ss_cold to 29.70 nA at ff_hot with the continuous card's
+       tc1) and fails when the CI set lacks the corner of the lowest or the
+       highest Iref; ``make test`` holds a CI set without either end, in
+       both orders, and a renamed set (report "Design point", at commit
+       58bf12d). The integrator amplifier draws 1.019 uA at tt and 1.516 uA
+       at ff_hot with IBIAS at 29.7 nA, against 1.8 uA nominal in the budget
+       (``signoff sim signoff/channel.toml op``, at commit 4ae4eb7). The
+       ``supply_current`` row stays open until ``channel`` exists (build
+       step 5)
    * - Resistor temperature coefficient
      - medium
      - The model card of res_xhigh_po gives a tc1 of about -2.5e-3/K, but
@@ -101,8 +121,16 @@ Findings
        the tc1, and the plan and the datasheet state that the simulator omits
        it.
      - Frame table of the design-point script, and a note in the datasheet.
-     - open, arrives with the design-point script (build step 3) and the
-       datasheet (build step 6)
+     - partly covered. ``make design-point`` reads both model cards of the
+       res_xhigh_po body from the kit and prints the frame table three ways.
+       With a 5 us reset the worst frame margin is 2.45 us at ss_cold with
+       the continuous card's tc1 (-2.47e-3/K at tt), 8.28 us with the
+       legacy base card and 16.28 us as ngspice simulates, and a margin just
+       below zero fails in ``make test`` (report "Design point", at commit
+       58bf12d). The run ``sh runs/res_xhigh_temperature.sh`` shows that
+       ngspice drops a model's temperature coefficients on the behavioural
+       body of the combined library. The datasheet note stays open (build
+       step 6)
    * - Reference selection in decide
      - medium
      - Iref- sinks current from N, so it raises VINT at Iref/Cf. The earlier
@@ -122,7 +150,14 @@ Findings
        integrate at three VINT levels). The bench fails when VINT is more
        than 10 mV from the level of its state.
      - ``loop`` bench printing VINT at the operating point.
-     - open, arrives with ``opamp`` (build step 3, loop bench)
+     - covered on the schematic. ``benches/loop.sp`` sets each state by a
+       DC servo (an inductor of 1e17 H from VINT, shifted by the state's
+       level, to N), prints ``vint_error_mv`` at electrode currents of -50,
+       0 and +50 nA, and quits with an error when it exceeds 10 mV. Over
+       all 240 runs of the CI corners the error stays within 0.11 mV
+       (``signoff run signoff/channel.toml`` at commit 4ae4eb7). No planted
+       case makes the servo miss; the check is a plain comparison in the
+       deck
    * - Phase margin at a rising crossing
      - medium
      - In integrate with Rct = 1 Mohm the loop gain rises through unity near
@@ -133,7 +168,18 @@ Findings
        prints -180.
      - Hand check of the crossing near GBW x Cf / (Cf + C_N) with a margin
        of about 90 degrees, and a case with reduced gain that must fail.
-     - open, arrives with ``opamp`` (build step 3, loop bench)
+     - covered on the schematic. ``checks/margin.tcl`` takes the smallest
+       margin over every downward crossing of the three loop files of a run
+       (sweep from 0.01 Hz), prints -180 for a loop without one and refuses
+       a margin above 180. ``make test`` holds synthetic loops just above and
+       below 55 degrees, two crossings of unequal margin in both orders, the
+       rising crossing of +89 degrees near 0.6 Hz, a loop without a crossing,
+       and missing and garbled files. The real loop at state 2 and tt crosses
+       at 464 kHz with 96.4 degrees, 3 % above the hand value of 450 kHz
+       from gm1 = 3.83 uS, Cc = 1.24 pF, Cf = 4.96 pF and Cf + C_N = 5.42 pF
+       (``make test``, "opamp: crossover", at commit 4ae4eb7). The smallest
+       margin over the CI corners is 79.7 degrees at ff_hot in state 3
+       (``signoff run signoff/channel.toml`` at commit 4ae4eb7)
    * - Centroid fault patch
      - medium
      - Every slot of a quad row holds a unit, so moving one unit by a pitch

@@ -49,6 +49,17 @@ t::check "balance: 3:5 within 8 units is refused" {
     t::refuses {naptile::balance 3 5 1 8} "*3:5 cannot be balanced in 1 row(s) within 8 units*"
 }
 
+# the default limit is 64 units, which the 1:60 bias mirror of the integrator amplifier needs
+t::check "balance: 1:62 in one row balances within the default 64 units" {
+    set pattern [naptile::balance 1 62 1]
+    t::expect {[string length $pattern] == 63} "[string length $pattern] units"
+    t::balanced $pattern
+}
+
+t::check "balance: 1:64 in one row, 65 units, is refused by the default limit" {
+    t::refuses {naptile::balance 1 64 1} "*1:64 cannot be balanced in 1 row(s) within 64 units*"
+}
+
 # hand values: BBABB has A at slot 2, B at (0 + 1 + 3 + 4) / 4 = 2
 t::check "centroid: BBABB by hand" {
     t::expect {[naptile::centroid BBABB A] eq {2.0 0.0} && [naptile::centroid BBABB B] eq {2.0 0.0}} \

@@ -10,7 +10,7 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet.
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -25,16 +25,20 @@ The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KL
 | `mirror_n1to4`, `mirror_p1to4` | 1:4 mirror, pattern BBABB |
 | `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
 | `device_n`, `device_p` | one unit alone in its guard ring, ports D, G, S and B, for device characterisation |
+| `mirror_n1to1_wide` | 1:1 nfet_01v8 mirror of units of four 2/5 um gates in series, the integrator amplifier's load |
+| `mirror_p1to40`, `mirror_p1to60` | pfet_01v8 mirrors of single 1/2 um gates, 1:40 and 1:60 in one row, the integrator amplifier's tail and second-stage source |
+| `device_n_short` | one nfet_01v8 of W/L = 3/5 um, the integrator amplifier's second stage |
 | `quad_p`, `quad_plvt` | cross-coupled input quad of pfet_01v8 or pfet_01v8_lvt units, ABBA over BAAB, ports DA, DB, GA, GB, S and B |
+| `quad_plvt_long` | the lvt quad with units of 10/4 um, the integrator amplifier's input pair |
 | `mim_2x2` | 2x2 active MiM units (1.24 pF) between TOP and BOT, in a ring of 12 dummy units |
 | `mim_4x4` | 4x4 active MiM units (4.96 pF, the channel's feedback capacitor) between TOP and BOT, in a ring of 20 dummy units |
 | `res_xhigh` | four res_xhigh_po segments of 0.35 by 10 um in series from R0 to R1, a dummy segment at each end of the row, p-tap guard ring as port SUB |
 
 A is the diode-connected input group (port IN) and B the output group (port OUT). The n-type mirrors have a third port VSS, the p-type mirrors VDD. Every row ends in a dummy unit at each end, with its gate, source and drain on the rail, and a closed guard ring of contacted tap (p-tap for nfet_01v8, n-tap in the n-well for pfet_01v8) surrounds the row and ties the body.
 
-In a quad the A units form one side of a differential pair (drain DA, gate GA) and the B units the other (DB, GB), with every source on S. Each row ends in a dummy on B, the n-well and its ring. The upper row is drawn as the mirror image of the lower one about a channel of four metal-2 tracks, and the two source rails meet in a metal-1 strap inside the ring on the left. A quad unit is 10/2 um, so that one side is W/L = 40/2 um as the integrator's input pair.
+In a quad the A units form one side of a differential pair (drain DA, gate GA) and the B units the other (DB, GB), with every source on S. Each row ends in a dummy on B, the n-well and its ring. The upper row is drawn as the mirror image of the lower one about a channel of four metal-2 tracks, and the two source rails meet in a metal-1 strap inside the ring on the left. In `quad_p` and `quad_plvt` a unit is 10/2 um, so that one side is W/L = 40/2 um as the plan's input pair; the integrator amplifier takes `quad_plvt_long`, 40/4 um a side, for its offset.
 
-The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit.
+The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The rows that the integrator amplifier uses depart from that unit where its currents and its offset ask for it, as the table gives.
 
 The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid, below the device's smallest size or above the 100 um that the MOS models cover, zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um, so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
 
@@ -42,7 +46,7 @@ A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2
 
 In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the segments are linked on li1 at alternate ends. R0 and R1 are metal1 pads on the free heads of the first and last segment. Both heads of each dummy are tied to the ring. The drawn uhrpoly is 0.16 um shorter than the l of the size table, because Magic counts 80 nm of each head into the body, so that the extracted L equals l. A res row takes one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and the reader refuses any other.
 
-The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances.
+The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances within 64 units in all, refusing a ratio that needs more. The limit was 32 until the 1:60 mirror of the integrator amplifier, which balances in 61 units.
 
 ## Layout
 
@@ -126,6 +130,19 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 
 `make design-point` runs `scripts/design_point.tcl` on `scripts/design_point.in`, `signoff/corners-full.toml` and `signoff/corners-ci.toml`, which may also be given as its three arguments. The input file holds one key, value and unit a line, and a missing key, an unknown key, a value that is not a number or a unit of the wrong kind stops the script with the file and line. The script prints the converter's figures, the ferrocene peaks of equation (1) of the paper against the LSB and the noise floor, and Iref, t2 at full scale and the frame margin at every corner of the full set. Iref is computed from the simulated resistance of one res_xhigh segment and from the temperature coefficients of the kit's two model cards of its body. ngspice runs one small deck for each process and r+c corner, in `build/design_point/`. The script exits non-zero when a frame margin is negative, when the CI corners lack the corner of the lowest or the highest Iref (matched by process, temperature, res, cap and supply), or when equation (1) misses the paper's own case of section IV.D by more than 0.5 pA. The figures and the findings on the temperature coefficient are in the report "Design point".
 
+## Integrator amplifier
+
+`blocks/opamp/opamp.spice` is the schematic of the integrator amplifier `opamp` (ports INN, INP, OUT, IBIAS, VDD, VSS), written by hand from the library's cells: the `quad_plvt_long` input quad, the `mirror_n1to1_wide` load, the `device_n_short` common-source second stage, `mirror_p1to40` and `mirror_p1to60` for the tail and the second-stage source, both fed by IBIAS (20 nA), and Miller compensation by `mim_2x2` in series with `res_xhigh`. It holds no ideal element; its `.include` lines name the built netlists in `build/spice/`. The sizes and budgets are in the block rules (`doc/blocks.rst`), the figures at every CI corner in the report "Integrator amplifier".
+
+| bench | prints | row |
+|---|---|---|
+| `benches/op.sp` | follower with its output at VAGND - 0.47 V, VAGND and VAGND + 0.47 V: `tail_vsd_mv`, `sat_margin_mv` (Vds less the larger of Vdsat and 4 UT, the least over every device), the stage currents and the supply | `opamp_headroom` of the project's configuration, above 0 at every CI corner |
+| `benches/dcgain.sp` | `gain_db` at 1 Hz with the output held by a DC servo at the row's `vout` | `dc_gain` |
+| `benches/offset.sp` | `vos_mv` of the follower at VAGND | `offset_sigma`, 40 samples |
+| `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, at input currents of -50, 0 and +50 nA; `vint_error_mv` (the deck quits with an error past 10 mV) and the loop gain by Tian's probe into `loop_0` to `loop_2`, which `checks/margin.tcl` reads | `phase_margin` |
+
+Until the input buffer exists, N is loaded by a current source and 200 fF standing in for its output, and the electrode cases of the loop row do not reach N. `pm_in_deg` arrives with the buffer. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+
 ## Layout checks
 
 `make check-layout` runs `checks/layout.py` on every cell of the size table. It prints one line for each check and cell, marked `pass`, `FAIL` or `n/a`, and exits with a non-zero status if any check failed. Devices and their nets are read from `build/ext/CELL.ext`, Magic's extraction of the flattened cell, and the guard ring from `build/gds/CELL.gds`.
@@ -146,12 +163,7 @@ A missing file, an empty device list and an extraction line that is not read eac
 
 A downward crossing lies between two rows where |T| passes from at least 1 to below 1. Its frequency is interpolated linearly in log frequency on |T| in dB, its phase linearly in log frequency at that frequency, and its margin is 180 degrees plus that phase. `pm_deg` is the smallest margin over every crossing of every file, `pm_hz` its frequency and `crossings` the number read. A file without a downward crossing counts as -180 degrees at 0 Hz. Rising crossings are never read (design review, "Phase margin at a rising crossing"). The figures are printed in full, so that no rounding carries a margin across its limit.
 
-The script fails, naming the file and where there is one the line, on no file given, a missing file, a row that is not three finite numbers, a frequency that is not positive or does not rise, and a file of fewer than two rows. The tests hold the margin of two-pole loops sampled at 20 points a decade to within 0.05 degrees of the exact value. Two hazards remain, and each is a listed miss of the tests:
-
-| loop | reading |
-|---|---|
-| loop gain of the wrong sign, as from a probe put in backwards | 180 degrees too much, so an unstable loop passes |
-| phase turning by more than 180 degrees between two rows, as at a sharp resonance | off by 360 degrees |
+The script fails, naming the file and where there is one the line, on no file given, a missing file, a row that is not three finite numbers, a frequency that is not positive or does not rise, and a file of fewer than two rows. It also fails on a downward crossing whose margin is above 180 degrees, a phase that leads at the crossing, because that is what a loop gain of the wrong sign (a probe put in backwards) and a phase that turns by more than 180 degrees between two rows (a sharp resonance, which the unwrapping takes the short way round) both give; neither can then be read. A first row on the negative real axis is taken at -180 degrees, a lag, so that a loop of two integrators reads its margin. The tests hold the margin of two-pole loops sampled at 20 points a decade to within 0.05 degrees of the exact value. A loop whose true phase at the first row lies beyond -180 degrees is still read 360 degrees off, and then refused only if that puts its margin above 180.
 
 ## Files
 
@@ -161,9 +173,10 @@ The script fails, naming the file and where there is one the line, on no file gi
 | `primitives/` | reference size table, size sweep and the Magic build script |
 | `scripts/` | random size-table draw, design-point study and its inputs |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, and the phase margin of loop-gain files (`checks/margin.tcl`) |
-| `benches/` | ngspice decks, one for each bench of the specification |
+| `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations, the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
-| `doc/` | design review table |
+| `blocks/` | hand-written schematics of the channel's blocks, one folder a block |
+| `doc/` | design review table and block rules |
 | `runs/` | short reports of runs, each naming its command and commit |
