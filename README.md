@@ -15,7 +15,7 @@ The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KL
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
 
-`.ci/run` builds, runs the tests and the layout checks, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs both sign-off configurations whole and prints `signoff/pending`.
+`.ci/run` builds, runs the tests, the layout checks and `make design-point`, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs both sign-off configurations whole and prints `signoff/pending`.
 
 ## Library
 
