@@ -25,6 +25,8 @@ The supply is the current from VDD into the amplifier, the two bias diodes inclu
 
 The loop bench puts a 200 fF capacitor on N for the input buffer's output, which is not built yet, and 20 fF on VINT for the comparator's input. The reset switch is the kit's nfet_01v8 of W/L = 1/0.15 um, a stand-in until the switches are built. Its gate is at VDD in state 0 and at 0 V in the others.
 
+The row holds the output at VAGND - 0.4 V and VAGND + 0.4 V. At the ends of the whole output range, 0.33 and 1.27 V, `signoff sim signoff/channel.toml dcgain --corner C --schematic --at vout=-0.47,0.47` at commit 4b49f21 (the amplifier as at 4ae4eb7) gives at least 89.16 dB (fs_hot, 0.33 V); the least at each corner is 89.67 dB at tt, 89.58 dB at ss_cold, 89.43 dB at ff_hot, 89.59 dB at sf_cold and 89.16 dB at fs_hot, all at 0.33 V.
+
 ## Bias spread
 
 `signoff sim signoff/channel.toml op dcgain loop --corner C --schematic --at ibias=I` at commit 4ae4eb7, with the lowest and the highest Iref of the report "Design point" (the continuous card's tc1), gave:
