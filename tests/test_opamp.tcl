@@ -1,13 +1,13 @@
 # the integrator amplifier: the crossover of its loop against the hand value
 
-# margin figures of a loop file, by the project's margin script
-proc t::loop_figures {path} {
-    set figures {}
-    foreach line [split [exec [info nameofexecutable] checks/margin.tcl $path] \n] {
-        regexp {^(\w+) = (\S+)$} $line -> name value
-        dict set figures $name $value
+# the crossover case at state 2, run once: its printed values and its loop figures
+proc t::crossover_case {} {
+    variable crossover_case
+    if {![info exists crossover_case]} {
+        set values [t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice]
+        set crossover_case [list $values [t::margin [list [file join $t::folder loop_t]]]]
     }
-    return $figures
+    return $crossover_case
 }
 
 # with the loop gain T = A Cf / (Cf + C_N) and A = gm1 / (s Cc) above the amplifier's first
@@ -15,7 +15,7 @@ proc t::loop_figures {path} {
 # and the second pole sit near it, so the two agree to some tens of percent, and a factor
 # of 2 in the probe or a swapped capacitance falls outside
 t::check "opamp: crossover of the integrator loop at state 2 against GBW Cf / (Cf + C_N)" {
-    set values [t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice]
+    lassign [t::crossover_case] values figures
     foreach name {gm1 cc cf ctotal} {
         t::expect {[dict exists $values $name]} "no $name printed"
     }
@@ -24,15 +24,14 @@ t::check "opamp: crossover of the integrator loop at state 2 against GBW Cf / (C
     t::expect {$cc > 1e-12 && $cc < 1.5e-12} "Cc $cc F, 4 units of about 0.31 pF"
     t::expect {$ctotal > $cf && $ctotal < 1.3 * $cf} "Cf + C_N $ctotal F against Cf $cf F"
     set hand [expr {$gm1 / (2 * acos(-1) * $cc) * $cf / $ctotal}]
-    set measured [dict get [t::loop_figures [file join $t::folder loop_t]] pm_hz]
+    set measured [dict get $figures pm_hz]
     t::expect {abs($measured / $hand - 1) < 0.35} "crossover $measured Hz, by hand $hand Hz"
 }
 
 # the case repeats the loop of benches/loop.sp; the bench itself at state 2 must cross at
 # the same frequency, so that the two cannot drift apart
 t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
-    t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice
-    set case [dict get [t::loop_figures [file join $t::folder loop_t]] pm_hz]
+    set case [dict get [lindex [t::crossover_case] 1] pm_hz]
     set channel [open benches/loop.sp r]
     set text [read $channel]
     close $channel
@@ -44,6 +43,6 @@ t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
     close $channel
     t::bench $deck blocks/opamp/opamp.spice
     # loop_1 is the run at no input current
-    set bench [dict get [t::loop_figures [file join $t::folder loop_1]] pm_hz]
+    set bench [dict get [t::margin [list [file join $t::folder loop_1]]] pm_hz]
     t::expect {abs($bench / $case - 1) < 0.01} "bench $bench Hz, case $case Hz"
 }
