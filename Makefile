@@ -3,26 +3,55 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 PYTHON ?= python3
+export PDK_ROOT
 
-# size tables to build; make SIZES=path/to/table builds a table of one's own
-SIZES ?= primitives/sizes.tbl primitives/sweep.tbl
-SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl $(SIZES)
+# the reference tables build into build/; make SIZES=path/name.tbl builds a
+# table of one's own into build/name/, with the same subfolders
+REFERENCE = primitives/sizes.tbl primitives/sweep.tbl
+SIZES ?= $(REFERENCE)
+ifeq ($(strip $(SIZES)),$(REFERENCE))
+BUILD = build
+else
+ifneq ($(words $(SIZES)),1)
+$(error SIZES takes one table of one's own at a time, not "$(SIZES)")
+endif
+TABLE = $(basename $(notdir $(SIZES)))
+ifneq ($(filter $(TABLE),mag gds lef spice xschem ext bench signoff extracted design_point tests),)
+$(error size table $(SIZES): build/$(TABLE) is a folder of the reference build, so give the table another name)
+endif
+BUILD = build/$(TABLE)
+endif
+
+# a refused row stops make before Magic starts, with the refusal alone
+ifneq ($(filter-out clean distclean design-point,$(or $(MAKECMDGOALS),all)),)
+REFUSAL := $(shell $(TCLSH) primitives/plan.tcl "$(REFERENCE)" $(SIZES) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(REFUSAL))
+endif
+endif
+
+SOURCES = $(wildcard naptile/*.tcl) primitives/build.tcl primitives/plan.tcl $(SIZES)
 CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' $(SIZES))
 
-.PHONY: all test check-layout design-point signoff clean lef FORCE
+.PHONY: all test check-layout design-point signoff clean distclean lef FORCE
 
-all: build/primitives.stamp
+all: $(BUILD)/primitives.stamp
 
 # rewritten only when the list of tables changes, so that a new SIZES rebuilds
-build/sizes.list: FORCE
-	@mkdir -p build
+$(BUILD)/sizes.list: FORCE
+	@mkdir -p $(BUILD)
 	@echo "$(SIZES)" | cmp -s - $@ || echo "$(SIZES)" > $@
 
-build/primitives.stamp: $(SOURCES) build/sizes.list
-	@mkdir -p build
-	SIZES="$(SIZES)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null > build/primitives.log 2>&1 \
-		|| { tail -n 30 build/primitives.log; exit 1; }
-	@grep '^built ' build/primitives.log
+# Magic's start-up lines stay in the log
+$(BUILD)/primitives.stamp: $(SOURCES) $(BUILD)/sizes.list
+	@mkdir -p $(BUILD)
+	@rm -f $@
+	@echo "magic: building $(words $(CELLS)) cells into $(BUILD)/, log in $(BUILD)/primitives.log"
+	@SIZES="$(SIZES)" REFERENCE="$(REFERENCE)" BUILD="$(BUILD)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		primitives/build.tcl < /dev/null > $(BUILD)/primitives.log 2>&1 \
+		|| { sed -n '/^build: /,$$p' $(BUILD)/primitives.log | sed '1s/^build: //' | grep . \
+			|| tail -n 30 $(BUILD)/primitives.log; exit 1; }
+	@grep '^built ' $(BUILD)/primitives.log
 	@touch $@
 
 # copy the built LEF views over the committed ones
@@ -33,14 +62,22 @@ test: all
 	$(TCLSH) tests/run.tcl
 
 check-layout: all
-	$(PYTHON) checks/layout.py --build build $(CELLS)
+	$(PYTHON) checks/layout.py --build $(BUILD) $(CELLS)
 
 design-point:
-	PDK_ROOT=$(PDK_ROOT) $(TCLSH) scripts/design_point.tcl scripts/design_point.in signoff/corners-full.toml signoff/corners-ci.toml
+	$(TCLSH) scripts/design_point.tcl scripts/design_point.in signoff/corners-full.toml signoff/corners-ci.toml
 
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/channel.toml
 
+# the views of the tables in SIZES; distclean removes every build
 clean:
+ifeq ($(BUILD),build)
+	rm -rf $(addprefix build/,mag gds lef spice xschem ext bench primitives.log primitives.stamp sizes.list)
+else
+	rm -rf $(BUILD)
+endif
+
+distclean:
 	rm -rf build

@@ -112,8 +112,22 @@ proc naptile::check_rules {cells folder} {
     return $results
 }
 
+# the line that the build prints for each cell
+proc naptile::built {cell row count} {
+    set line "built $cell"
+    if {[dict get $row pattern] ne ""} {
+        append line " ([join [dict get $row pattern] /])"
+    }
+    append line ", $count magic drc errors"
+    if {[dict get $row reach_nm] > 0} {
+        append line [format ", diffusion within %.3f um of a ring contact" [expr {[dict get $row reach_nm] / 1000.0}]]
+    }
+    return $line
+}
+
 # one primitive from the fields of one size-table row, all of its views
-# written into folder and checked with Magic's full rule deck; for example
+# written into the subfolders of folder that a build has (mag, gds, lef,
+# spice, xschem and ext) and checked with Magic's full rule deck; for example
 #   naptile::primitive {mirror_n2to3 mirror nfet_01v8 1.0 2.0 2 2:3 1 20n} mine
 proc naptile::primitive {fields folder} {
     set plan [arranged [sizes::parse [join $fields] naptile::primitive [tech name]]]
@@ -126,8 +140,12 @@ proc naptile::primitive {fields folder} {
     snap internal
     drc off
     try {
-        views $plan [dict create mag $folder gds $folder lef $folder spice $folder xschem $folder]
-        lassign [dict get [check_rules [list $cell] $folder] $cell] count why
+        set views {}
+        foreach view {mag gds lef spice xschem ext} {
+            dict set views $view [file join $folder $view]
+        }
+        views $plan $views
+        lassign [dict get [check_rules [list $cell] [dict get $views mag]] $cell] count why
     } finally {
         units $units
         snap $snap
@@ -138,6 +156,7 @@ proc naptile::primitive {fields folder} {
     if {$count != 0} {
         error "$cell has $count magic drc errors: $why"
     }
+    puts [built $cell [dict get $plan $cell] $count]
     load $cell
-    return [file normalize [file join $folder $cell.mag]]
+    return [file normalize [file join $folder mag $cell.mag]]
 }

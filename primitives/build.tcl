@@ -1,5 +1,6 @@
 # SIZES="primitives/sizes.tbl primitives/sweep.tbl" magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/build.tcl
-# builds every primitive of the size tables into build/, or into $BUILD
+# builds every primitive of the size tables into build/, or into $BUILD; a
+# table of one's own names in $REFERENCE the tables whose cells it must not reuse
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root naptile]
@@ -8,23 +9,30 @@ units internal
 snap internal
 drc off
 
-proc build {tables build} {
-    set plan {}
-    foreach path $tables {
-        dict for {cell row} [naptile::plan $path] {
-            if {[dict exists $plan $cell]} {
-                error "size table [dict get $row where]: cell $cell is also in [dict get $plan $cell where]"
-            }
-            dict set plan $cell $row
-        }
-    }
+source [file join $root primitives plan.tcl]
+
+proc build {root tables reference build} {
+    lassign [tables $tables $reference] plan plans
 
     set views {}
-    foreach view {mag gds lef spice xschem ext} {
+    foreach view {mag gds lef spice xschem ext bench} {
         dict set views $view [file join $build $view]
         file delete -force [dict get $views $view]
     }
-    naptile::views $plan $views
+    naptile::views $plan [dict remove $views bench]
+
+    # benches and sign-off rows, with paths from the project's root
+    set bench [dict get $views bench]
+    file mkdir $bench
+    set relative [file normalize $bench]
+    if {[string first $root/ $relative] == 0} {
+        set relative [string range $relative [string length $root/] end]
+    }
+    dict for {name table} $plans {
+        naptile::schematic::write [file join $bench $name.sp] [naptile::bench::deck "size table $name: one test circuit a cell" $table]
+        naptile::schematic::write [file join $bench $name.toml] [naptile::bench::rows $name [file join $relative $name.sp] $table]
+    }
+    naptile::schematic::write [file join $bench cells.toml] [naptile::bench::cells $plan]
 
     set results [naptile::check_rules [dict keys $plan] [dict get $views mag]]
     set failed {}
@@ -34,14 +42,7 @@ proc build {tables build} {
             lappend failed "$cell has $count magic drc errors: $why"
             continue
         }
-        set line "built $cell"
-        if {[dict get $row pattern] ne ""} {
-            append line " ([join [dict get $row pattern] /])"
-        }
-        if {[dict get $row reach_nm] > 0} {
-            append line [format ", diffusion within %.3f um of a ring contact" [expr {[dict get $row reach_nm] / 1000.0}]]
-        }
-        puts $line
+        puts [naptile::built $cell $row $count]
     }
     if {[llength $failed]} {
         error [join $failed \n]
@@ -50,8 +51,9 @@ proc build {tables build} {
 
 # magic would stay at its prompt after an error, so leave with a status
 set tables [expr {[info exists env(SIZES)] ? $env(SIZES) : [file join $root primitives sizes.tbl]}]
+set reference [expr {[info exists env(REFERENCE)] ? $env(REFERENCE) : {}}]
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $root build]}]
-if {[catch {build $tables $build} message]} {
+if {[catch {build $root $tables $reference $build} message]} {
     puts stderr "build: $message"
     exit 1
 }

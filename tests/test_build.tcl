@@ -17,8 +17,8 @@ t::check "build: rows with W an odd number of grid steps build clean" {
     }
     t::magic [join $calls \n]
     foreach cell {odd_p2to3 odd_device} {
-        foreach view {mag gds spice lef sym} {
-            t::expect {[file size [file join $folder $cell.$view]] > 0} "no $cell.$view"
+        foreach {view suffix} {mag mag gds gds spice spice lef lef xschem sym ext ext} {
+            t::expect {[file size [file join $folder $view $cell.$suffix]] > 0} "no $view/$cell.$suffix"
         }
     }
 }
@@ -61,9 +61,21 @@ t::check "build: the README's example call builds its mirror" {
         error "no example call in README.md"
     }
     set here [t::tempdir]
-    t::magic "cd [list $here]\n$call"
-    foreach view {mag gds spice lef sym} {
-        t::expect {[file size [file join $here $folder $cell.$view]] > 0} "no $cell.$view"
+    set log [t::magic "cd [list $here]\n$call"]
+    foreach {view suffix} {mag mag gds gds spice spice lef lef xschem sym ext ext} {
+        t::expect {[file size [file join $here $folder $view $cell.$suffix]] > 0} "no $view/$cell.$suffix"
+    }
+
+    # the line that make prints for a cell
+    t::expect {[regexp -line "^built $cell \\(\[AB/\]+\\), 0 magic drc errors, diffusion within \[0-9.\]+ um of a ring contact\$" $log]} \
+        "no built line in: [string range $log end-400 end]"
+
+    # the layout checks read the one-call folder as they read build/
+    if {[catch {exec python3 checks/layout.py --build [file join $here $folder] $cell 2>@1} output]} {
+        error "layout checks failed: $output"
+    }
+    foreach check {centroid row-ends ring} {
+        t::expect {[regexp -line "^$check pass $cell: " $output]} "no pass of $check in: $output"
     }
 }
 
@@ -130,7 +142,7 @@ import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 print(" ".join(sorted(str(layout.get_info(i)) for i in layout.layer_indexes())))
-} [file join $folder $cell.gds]]
+} [file join $folder gds $cell.gds]]
         t::expect {"79/20" in $layers} "$cell.gds has no URPM (79/20): $layers"
     }
 }

@@ -1,7 +1,7 @@
 # naptile
 
     make                             # every layout, schematic netlist, LEF and symbol of the library, into build/
-    make SIZES=path/to/table         # the same for a size table of one's own
+    make SIZES=path/to/name.tbl      # the same for a size table of one's own, into build/name/
     make test                        # the project's own tests
     make check-layout                # centroid, row-end dummy and guard-ring checks of every built cell
     make design-point                # LSB, swing, ferrocene peaks, and Iref and frame margin at every full corner
@@ -10,12 +10,13 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet.
+The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
+    signoff run signoff/table.toml -D table=name
 
-`.ci/run` builds, runs the tests, the layout checks and `make design-point`, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs both sign-off configurations whole and prints `signoff/pending`.
+`.ci/run` builds, runs the tests, the layout checks and `make design-point`, builds and checks the example table `tests/cases/example.tbl` into `build/example/`, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs the three sign-off configurations whole (the table's on the example) and prints `signoff/pending`.
 
 ## Library
 
@@ -81,7 +82,7 @@ The facts of each device (Magic layers, tap type, rail and its use, SPICE model,
 
 ## Using the library from Magic
 
-One call builds one primitive from the fields of one size-table row and writes its `.mag` (with its leaf cells), GDS, schematic netlist, LEF and xschem symbol into the folder given, after which the cell is checked with Magic's full rule deck and loaded. The kit is the one that Magic has loaded. Started in the top folder of a clone:
+One call builds one primitive from the fields of one size-table row and writes its views into the subfolders of the folder given, as a build does (`mag` with its leaf cells, `gds`, `spice`, `lef`, `xschem` and the flat extraction in `ext`), after which the cell is checked with Magic's full rule deck, its line is printed as `make` prints it, and the cell is loaded. The kit is the one that Magic has loaded. Started in the top folder of a clone:
 
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -89,7 +90,46 @@ One call builds one primitive from the fields of one size-table row and writes i
     % package require naptile
     % naptile::primitive {mirror_n2to3 mirror nfet_01v8 1.5 2.0 2 2:3 1 50n} mine
 
-A row that the reader refuses writes nothing, and the error names the row as `naptile::primitive:1`. The call returns the path of the `.mag` file. For many cells, a size table of one's own is built with `make SIZES=path/to/table`, which writes into `build/` as `make` does for the reference table, and `make check-layout SIZES=path/to/table` checks them.
+A row that the reader refuses writes nothing, and the error names the row as `naptile::primitive:1`. The call returns the path of the `.mag` file (`mine/mag/mirror_n2to3.mag`) and prints
+
+    built mirror_n2to3 (ABBBA), 0 magic drc errors, diffusion within 4.085 um of a ring contact
+
+with the placement pattern, the count of Magic's full rule deck and the farthest diffusion point from a contact of the ring. `python3 checks/layout.py --build mine mirror_n2to3` runs the layout checks on it. For many cells, a size table of one's own is the better route.
+
+## Tables of one's own
+
+A size table written as `primitives/sizes.tbl` is built with `make SIZES=path/to/name.tbl` into `build/name/`, which holds the same subfolders as the reference build in `build/`:
+
+| folder | content |
+|---|---|
+| `mag/` | the cells and their leaf cells, for Magic |
+| `gds/`, `lef/` | GDS and LEF of each cell |
+| `spice/` | the schematic netlist of each cell |
+| `xschem/` | the xschem symbol of each cell |
+| `ext/` | the flat extraction that the layout checks read |
+| `bench/` | a testbench of every cell of the table (`name.sp`) and its sign-off rows (`name.toml`, `cells.toml`) |
+| `primitives.log` | Magic's output of the build |
+
+Building one table leaves `build/` and every other table's folder as they were, and `make` of the reference tables leaves `build/name/` alone, so each table is built once and stays until `make clean SIZES=path/to/name.tbl` (or `make distclean`, which removes every build). A table builds one folder, its name may not be that of a folder of the reference build (such as `lef` or `bench`), and its cells may not take the name of a reference cell, because a Magic session or a deck that reads both folders would then find two cells of one name. Leaf cells are named after their sizes (such as `unit_nfet_01v8_w2000_l4000_s1`), so two folders that hold one leaf hold the same drawing.
+
+A Magic session places the cells after `addpath build/name/mag` (and `addpath build/mag` for the reference cells), for example `getcell my_n1to2`. An ngspice deck reads the kit's models and the cell's netlist:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include build/name/spice/my_n1to2.spice
+
+ngspice 45 takes `$PDK_ROOT` from the environment and stops with "Cannot read environmental variable PDK_ROOT" when it is not set. A relative include path is read from the folder where ngspice runs. `make check-layout SIZES=path/to/name.tbl` runs the layout checks on the table's cells.
+
+`make` reads the tables before Magic starts. A refused row stops it with one line, which names the table, the line and the cell, and nothing is written:
+
+    Makefile:29: *** size table mine.tbl:6: my_p1to8: device 'pfet_01v9' is not one of nfet_01v8 pfet_01v8 pfet_01v8_lvt.  Stop.
+
+Magic's own start-up lines and any error of a later step go to `build/name/primitives.log`, whose error lines are printed when the build fails.
+
+The table is signed off with
+
+    signoff run signoff/table.toml -D table=name
+
+which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors) and each quad to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). The spread of each over 40 mismatch samples at tt, a device's drain current at |VGS| = |VDS| = VDD / 2, an array's capacitance and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the sweep's rows from there, so every row of the sweep is simulated.
 
 ## Size sweep
 
