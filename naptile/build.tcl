@@ -42,16 +42,151 @@ proc naptile::views {plan views} {
     }
 }
 
+# flat extraction for the layout checks; Magic's warnings are read back from
+# its feedback and written as notes, one line a cell, in place of its bare count
 proc naptile::extract_flat {cell folder} {
+    set units [lindex [units] 0]
+    units internal
     load $cell
     flatten ${cell}_flat
     load ${cell}_flat
     extract path $folder
     extract no all
-    extract all
-    file rename -force [file join $folder ${cell}_flat.ext] [file join $folder $cell.ext]
+    set first [feedback count]
+    set said [output_of {extract all}]
+    set warnings {}
+    for {set i [expr {$first + 1}]} {$i <= [feedback count]} {incr i} {
+        set text [output_of [list feedback find $i]]
+        regsub {^\s*Feedback #\d+:\s*} $text "" text
+        lappend warnings [list {*}[lrange [box values] 0 1] [regsub -all {\s+} [string trim $text] " "]]
+    }
     load $cell
     cellname delete ${cell}_flat
+    units $units
+    set path [file join $folder $cell.ext]
+    file rename -force [file join $folder ${cell}_flat.ext] $path
+
+    foreach line [split [string trimright $said \n] \n] {
+        if {![regexp {^(\S+_flat: \d+ warnings?|Total of \d+ warnings?\.)$} $line]} {
+            puts $line
+        }
+    }
+    set channel [open $path r]
+    set ext [read $channel]
+    close $channel
+    set notes [extraction_notes $cell $ext $warnings]
+    foreach note $notes {
+        puts $note
+    }
+    return $notes
+}
+
+# what Magic prints while a script runs, kept out of the session's output
+namespace eval naptile::caught {
+    variable text ""
+    proc initialize {handle mode} {
+        return {initialize finalize write flush}
+    }
+    proc finalize {handle} {}
+    proc write {handle data} {
+        variable text
+        append text $data
+        return ""
+    }
+    proc flush {handle} {
+        return ""
+    }
+    namespace export initialize finalize write flush
+    namespace ensemble create -command ::naptile::caught_channel
+}
+
+proc naptile::output_of {script} {
+    set naptile::caught::text ""
+    flush stdout
+    flush stderr
+    chan push stdout naptile::caught_channel
+    chan push stderr naptile::caught_channel
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stderr
+        chan pop stdout
+    }
+    return $naptile::caught::text
+}
+
+# nets of a device record of a .ext file: the gate and both ends of a MOS
+# device, the two ends of a resistor, whose own body takes the gate's place
+proc naptile::device_nets {record} {
+    if {[catch {llength $record}] || [llength $record] < 8} {
+        return {}
+    }
+    set fields [lrange $record 7 end]
+    while {[llength $fields] && [string match *=* [lindex $fields 0]]} {
+        set fields [lrange $fields 1 end]
+    }
+    set terminals [lrange $fields 1 end]
+    if {[llength $terminals] < 9 || [llength $terminals] % 3 != 0} {
+        return {}
+    }
+    set nets {}
+    foreach {net length attributes} $terminals {
+        lappend nets $net
+    }
+    switch -- [lindex $record 1] {
+        msubckt {
+            return $nets
+        }
+        rsubckt {
+            return [lrange $nets 1 end]
+        }
+    }
+    return {}
+}
+
+# Magic gathers the ends of a device by net, so a device whose two ends are
+# one net extracts with one end and a warning that the other is missing. A
+# dummy of one gate, or a dummy resistor segment, is such a device. That
+# warning is explained when every net of the device at its place is the net
+# that Magic names; any other is written out as unexplained.
+proc naptile::extraction_notes {cell ext warnings} {
+    set devices {}
+    foreach record [split $ext \n] {
+        if {[regexp {^device (\S+) \S+ (-?\d+) (-?\d+) } $record -> class x y]} {
+            dict set devices "$x $y" [list $class [device_nets $record]]
+        }
+    }
+
+    set dummies {}
+    set notes {}
+    foreach warning $warnings {
+        lassign $warning x y text
+        if {[regexp {^device missing 1 terminal; connecting remainder to node (\S+)$} $text -> net]
+                && [dict exists $devices "$x $y"]} {
+            lassign [dict get $devices "$x $y"] class nets
+            if {[llength $nets] >= 2 && [lsort -unique $nets] eq [list $net]} {
+                dict incr dummies [list $class $net]
+                continue
+            }
+        }
+        lappend notes "$cell: unexplained extraction warning at $x $y: $text"
+    }
+
+    dict for {key count} $dummies {
+        lassign $key class net
+        set many [expr {$count != 1}]
+        if {$class eq "msubckt"} {
+            set what [expr {$many ? "$count dummies of one gate have" : "1 dummy of one gate has"}]
+            set note "$cell: $what gate, source and drain on $net, and Magic extracts\
+                [expr {$many ? "each" : "it"}] with one diffusion terminal and a warning that the other is missing"
+        } else {
+            set what [expr {$many ? "$count dummy segments have" : "1 dummy segment has"}]
+            set note "$cell: $what both ends on $net, and Magic extracts\
+                [expr {$many ? "each" : "it"}] with one terminal and a warning that the other is missing"
+        }
+        lappend notes $note
+    }
+    return $notes
 }
 
 # Magic's full rule deck on a flattened copy of each cell, in a second magic

@@ -59,6 +59,12 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
+A dummy of one gate has its source and drain on the rail, and a dummy resistor segment has both ends on SUB. Magic's extractor gathers the ends of a device by net, so it finds one end on such a device, writes the device with both ends on that net and warns that a terminal is missing (`device missing 1 terminal; connecting remainder to node VDD`). No drawing with every terminal on the rail avoids the warning, and the device that Magic writes is the dummy of the schematic, so LVS matches. Mirrors and quads of one-gate units therefore warn once for each dummy, two a row, and every resistor twice. A dummy stack of two or more gates has a series net between its gates and gives no warning, and neither does a MiM dummy, because Magic takes the top plate of a capacitor as its gate and needs the bottom plate as its only terminal. After the flat extraction of each cell the build reads Magic's feedback and writes one line in place of Magic's bare count of warnings, for example
+
+    quad_p: 4 dummies of one gate have gate, source and drain on B, and Magic extracts each with one diffusion terminal and a warning that the other is missing
+
+A warning of another kind, or one on a device with a terminal off the net that Magic names, is written with its place and Magic's text as an unexplained extraction warning, and `make test` fails on it.
+
 The build checks every cell with Magic's full rule deck in a second Magic process, which loads the saved `.mag` files and flattens each cell, because a leaf unit alone has no tap and breaks the latch-up rules that its ring satisfies in context. A cell with any error stops the build. The second process reads what was saved and leaves the drawing session, which may be a user's, without flattened copies.
 
 Magic 8.3.629 leaves the URPM implant of a res_xhigh_po body out of every GDS write of a cell after the first in a session. Each resistor therefore draws its segment leaf afresh under a name of its own (`res_xhigh_segment`), and a test builds resistors one after another in one session and finds URPM in every GDS. A resistor cell whose GDS is written again by hand in the same session comes out without the implant.
