@@ -1,8 +1,9 @@
 # tables of one's own: their build folders, refusals, benches and sign-off rows
 
-# make in the project's root; returns the exit status and the output
+# make in the project's root as a user runs it, outside the make that runs
+# the tests; returns the exit status and the output
 proc t::make {args} {
-    set status [catch {exec make {*}$args 2>@1} output options]
+    set status [catch {exec env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make {*}$args 2>@1} output options]
     regsub {\nchild process exited abnormally$} $output "" output
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]

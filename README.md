@@ -167,6 +167,7 @@ A new kind touches these files:
 | `naptile/ports.tcl` | its ports, in subcircuit order |
 | `naptile/KIND.tcl` | `frame`, which returns the ring's edges and the diffusion boxes in nm without drawing, and `build`, which draws the cell from the leaf cells and labels each port with `naptile::pin` |
 | `naptile/schematic.tcl` | `schematic::KIND`, which writes the netlist from the size-table row alone |
+| `naptile/bench.tcl` | `bench::KIND`, the test circuit of a cell of that kind and its figures, and its sign-off row in `bench::rows` |
 | `naptile/naptile.tcl` | the new file in the list of parts |
 | `naptile/kit.tcl` | a device that is not in the table yet |
 
@@ -215,13 +216,13 @@ The script fails, naming the file and where there is one the line, on no file gi
 
 | path | content |
 |---|---|
-| `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
-| `primitives/` | reference size table, size sweep and the Magic build script |
+| `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic, symbol and bench writers, painting, leaf cells, guard ring, tilers, build procedures |
+| `primitives/` | reference size table, size sweep, the Magic build script and `plan.tcl`, which reads the tables for `make` before Magic starts |
 | `scripts/` | random size-table draw, design-point study and its inputs |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, and the phase margin of loop-gain files (`checks/margin.tcl`) |
 | `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows |
 | `lef/` | committed LEF views, equal to the built ones |
-| `signoff/` | sign-off configurations, the locked limits and corners, the pending list |
+| `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
 | `blocks/` | hand-written schematics of the channel's blocks, one folder a block |
 | `doc/` | design review table and block rules |
