@@ -20,7 +20,8 @@ proc naptile::views {plan views} {
 
     schematics $plan [dict get $views spice]
     dict for {cell row} $plan {
-        schematic::write [file join [dict get $views xschem] $cell.sym] [symbol::text $cell $row]
+        set netlist [schematic::[dict get $row kind] $cell $row]
+        schematic::write [file join [dict get $views xschem] $cell.sym] [symbol::text $cell $row $netlist]
     }
 
     set here [pwd]

@@ -56,13 +56,25 @@ proc naptile::symbol::layout {row} {
     return [list $half_height $pins]
 }
 
-proc naptile::symbol::text {cell row} {
+# xschem unescapes spice_sym_def three times: the file reader takes braces
+# and backslashes, the attribute parser quotes and backslashes, and the
+# netlister backslashes again and replaces @name with the instance name
+proc naptile::symbol::quoted {text} {
+    set text [string map {\\ \\\\ @ \\@ \" \\\"} $text]
+    set text [string map {\\ \\\\ \" \\\"} $text]
+    return [string map {\\ \\\\ \{ \\\{ \} \\\}} $text]
+}
+
+# netlist is the cell's subcircuit, which xschem writes once into the deck
+# of any schematic that places the symbol
+proc naptile::symbol::text {cell row netlist} {
     variable half_width
     variable stub
     dict set row cell $cell
     lassign [layout $row] half_height pins
-    set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" \
-        "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+    set properties [list type=subcircuit {format="@name @pinlist @symname"} {template="name=x1"} \
+        "spice_sym_def=\"[quoted $netlist]\""]
+    set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {[join $properties \n]\n}" \
         "V {}" "S {}" "E {}"]
 
     # body and stubs

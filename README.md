@@ -75,7 +75,25 @@ Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`.
 | mim | TOP, BOT (inout) |
 | res | R0, R1 (inout), SUB (inout, ground) |
 
-The build writes an xschem symbol of every cell into `build/xschem/`. A symbol is a primitive in xschem's sense, so a schematic that places it is netlisted as a call of the cell (`x1 IN OUT VSS mirror_n1to4`) and the cell's own netlist from `build/spice/` is included in the deck.
+The build writes an xschem symbol of every cell into `build/xschem/`. The symbol carries the cell's subcircuit, the same text as in `build/spice/`, in its `spice_sym_def` attribute. A schematic that places it is netlisted as a call of the cell (`x1 IN OUT VSS mirror_n1to4`), and xschem writes the `.subckt` into the deck once, however many instances there are. The deck then needs only the kit's model library, and a symbol copied away from the build folder works the same.
+
+A symbol is placed by its file name alone (`C {mirror_n1to4.sym} ...`), which xschem looks up on its library path. The path is set in the `xschemrc` of the project folder or in `~/.xschem/xschemrc`, with the clone's absolute path in place of `<clone>`:
+
+```
+append XSCHEM_LIBRARY_PATH :<clone>/build/xschem
+```
+
+A size table of one's own is built into `build/<table name>/xschem`, which is appended with a line of its own.
+
+The model library is added to the deck by hand or as a `code_shown.sym` element of the schematic whose value is the line, here for a kit under `/opt/pdk`:
+
+```
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+```
+
+ngspice 45 also accepts `$PDK_ROOT/sky130A/...` when the variable is set, and stops with "Cannot read environmental variable PDK_ROOT" when it is not. A literal path does not depend on the environment.
+
+A symbol that is not on the library path is not an error to xschem. It writes `*  x1 -  mirror_n1to4  IS MISSING !!!!` in place of the call and exits with status 0, and ngspice then runs the deck without the cell. xschem 3.4.7 gives a non-zero status for other faults, such as an output pin that nothing drives (status 10), but not for a missing symbol. A netlist must therefore be searched for `IS MISSING` before it is simulated (`grep -c "IS MISSING" deck.spice` must give 0).
 
 The facts of each device (Magic layers, tap type, rail and its use, SPICE model, smallest and largest W and L, resistor widths) are kept in one table, `naptile/kit.tcl`, which the reader, the leaf painters, the schematic writer and the tilers all read.
 
