@@ -10,7 +10,7 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol test xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
+The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -141,7 +141,7 @@ A Magic session places the cells after `addpath build/name/mag` (and `addpath bu
     .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
     .include build/name/spice/my_n1to2.spice
 
-ngspice 45 takes `$PDK_ROOT` from the environment and stops with "Cannot read environmental variable PDK_ROOT" when it is not set. A relative include path is read from the folder where ngspice runs. `make check-layout SIZES=path/to/name.tbl` runs the layout checks on the table's cells.
+The `.lib` line is the one of section "Ports", and a relative include path is read from the folder where ngspice runs. A schematic in xschem places the symbols of `build/name/xschem`, which bring their netlists. `make check-layout SIZES=path/to/name.tbl` runs the layout checks on the table's cells.
 
 `make` reads the tables before Magic starts. A refused row stops it with one line, which names the table, the line and the cell, and nothing is written:
 
