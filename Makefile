@@ -1,5 +1,6 @@
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 PYTHON ?= python3

@@ -4,27 +4,33 @@
 namespace eval naptile::kit {
     variable names {sky130A}
 
-    # W and L in um; the model bins of the three MOS devices cover W and L up
-    # to 100 um without a gap, and the L of res_xhigh_po includes 80 nm of
-    # each head, so its uhrpoly is 0.35 um long at 0.51
+    # ngspice library of the benches, under the kit's folder, and the
+    # process corners at which every MOS size must simulate
+    variable library libs.tech/combined/sky130.lib.spice
+    variable corners {tt ss ff sf fs}
+
+    # W and L in um. The largest sizes of a MOS device are not kept here,
+    # because naptile::models reads them from the model bins. The L of
+    # res_xhigh_po includes 80 nm of each head, so its uhrpoly is 0.35 um
+    # long at 0.51.
     variable devices {
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8
             diff ndiff contact ndc fet nfet well {}
             tap ptap rail VSS rail_use ground
-            smallest {0.42 0.15} largest {100 100}
+            smallest {0.42 0.15}
         }
         pfet_01v8 {
             model sky130_fd_pr__pfet_01v8
             diff pdiff contact pdc fet pfet well nwell
             tap ntap rail VDD rail_use power
-            smallest {0.42 0.15} largest {100 100}
+            smallest {0.42 0.15}
         }
         pfet_01v8_lvt {
             model sky130_fd_pr__pfet_01v8_lvt
             diff pdiff contact pdc fet pfetlvt well nwell
             tap ntap rail VDD rail_use power
-            smallest {0.42 0.35} largest {100 100}
+            smallest {0.42 0.35}
         }
         cap_mim_m3_1 {
             model sky130_fd_pr__cap_mim_m3_1

@@ -58,6 +58,40 @@ proc naptile::sizes::current {where row} {
     return $current
 }
 
+# nm as um without trailing zeros
+proc naptile::sizes::um {nm} {
+    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]
+}
+
+# the W and L of a MOS row must simulate at every process corner; the l
+# column is the L of each gate of a stack, so it is checked as it stands
+proc naptile::sizes::modelled {where row} {
+    dict with row {}
+    if {[catch {naptile::models::fault $device $w $l} reason]} {
+        fail $where $reason
+    }
+    if {$reason eq ""} {
+        return
+    }
+    set widest [naptile::models::reach $device w]
+    if {$w_nm > $widest} {
+        fail $where "W $w um of $device is above [um $widest] um, the largest that its models cover ($reason)"
+    }
+    set spans [naptile::models::lengths $device $w_nm]
+    if {![llength $spans]} {
+        fail $where "W $w um of $device lies in a gap of its models, which cover no L at this W ($reason)"
+    }
+    set most [lindex $spans end 1]
+    if {$l_nm > $most} {
+        fail $where "L $l um of $device at W $w um is above [um $most] um, the largest that its models cover ($reason)"
+    }
+    set covered {}
+    foreach span $spans {
+        lappend covered "[um [lindex $span 0]] to [um [lindex $span 1]] um"
+    }
+    fail $where "L $l um of $device at W $w um lies in a gap of its models, which cover L of [join $covered { and }] at this W ($reason)"
+}
+
 proc naptile::sizes::entry {where fields} {
     variable columns
     variable kinds
@@ -81,8 +115,7 @@ proc naptile::sizes::entry {where fields} {
     if {$device ni [dict get $kinds $kind]} {
         fail $where "device '$device' is not one of [dict get $kinds $kind]"
     }
-    set largest [expr {[naptile::kit::has $device largest] ? [naptile::kit::fact $device largest] : {{} {}}}]
-    foreach key {w l} least [naptile::kit::fact $device smallest] most $largest {
+    foreach key {w l} least [naptile::kit::fact $device smallest] {
         set value [dict get $row $key]
         if {![string is double -strict $value]} {
             fail $where "[string toupper $key] '$value' is not a number"
@@ -90,13 +123,13 @@ proc naptile::sizes::entry {where fields} {
         if {$value < $least} {
             fail $where "[string toupper $key] $value um of $device is below $least um"
         }
-        if {$most ne "" && $value > $most} {
-            fail $where "[string toupper $key] $value um of $device is above $most um, the largest that its models cover"
-        }
         if {![on_grid $value]} {
             fail $where "[string toupper $key] $value um is off the 0.005 um grid"
         }
         dict set row ${key}_nm [expr {round($value * 1000.0)}]
+    }
+    if {$kind in {mirror device quad}} {
+        modelled $where $row
     }
 
     switch -- $kind {

@@ -92,11 +92,14 @@ t::check "build: magic flags the long-gate row and passes one that the reader al
         cd $folder
         units internal
         snap internal
-        foreach {cell fields} {
-            long_gate {mirror nfet_01v8 4.0 8.0 4 1:8 1 20n}
-            long_single {mirror nfet_01v8 4.0 30.0 1 2:3 1 20n}
+        # the models end at L 20.2 um, so the longer gate is set after reading
+        foreach {cell fields l} {
+            long_gate {mirror nfet_01v8 4.0 8.0 4 1:8 1 20n} 8.0
+            long_single {mirror nfet_01v8 4.0 20.0 1 2:3 1 20n} 30.0
         } {
             set row [dict get [naptile::sizes::parse "$cell $fields" probe sky130A] $cell]
+            dict set row l $l
+            dict set row l_nm [expr {round($l * 1000)}]
             dict set row pattern [naptile::balance [dict get $row a] [dict get $row b] 1]
             set frame [naptile::mirror::frame $row]
             puts "reach $cell [naptile::ring::farthest [dict get $frame ring] [dict get $frame diffusion]]"

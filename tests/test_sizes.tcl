@@ -37,8 +37,7 @@ foreach {name row pattern} {
     "device in 2 rows"       "device_x device nfet_01v8 1.0 5.0 4 - 2 20n" "*a device row takes ratio - and 1 row*"
     "mirror without a ratio" "mirror_x mirror nfet_01v8 1.0 5.0 4 - 1 20n" "*ratio '-' is not written as A:B*"
     "unknown device"         "mirror_x mirror nfet_99v9 1.0 5.0 4 1:4 1 20n" "*device 'nfet_99v9'*"
-    "W just above 100 um"    "mirror_x mirror nfet_01v8 100.005 5.0 1 1:4 1 20n" "*W 100.005 um of nfet_01v8 is above 100 um*"
-    "L just above 100 um"    "device_x device pfet_01v8 1.0 100.005 1 - 1 20n" "*L 100.005 um of pfet_01v8 is above 100 um*"
+    "W past the widest bin"  "mirror_x mirror nfet_01v8 1010.005 5.0 1 1:4 1 20n" "*W 1010.005 um of nfet_01v8 is above 1010 um, the largest that its models cover (at tt, no bin holds it)*"
     "a mirror in two rows"   "mirror_x mirror nfet_01v8 1.0 5.0 4 2:2 2 20n" "*a mirror row takes 1 row, not '2'*"
     "MiM W just below 1.0"   "mim_x mim cap_mim_m3_1 0.995 5.0 - 2x2 - -" "*W 0.995 um of cap_mim_m3_1 is below 1.0 um*"
     "res L just below 0.51"  "res_x res res_xhigh_po 0.35 0.505 1 - - -" "*L 0.505 um of res_xhigh_po is below 0.51 um*"
@@ -120,12 +119,166 @@ t::check "sizes: a point exactly at the latch-up reach passes, 5 nm past it fail
         "*diffusion lies 14.920 um from the nearest ring contact, past the 14.915 um latch-up limit*"
 }
 
-t::check "sizes: the longest gate of the sweep's long mirror reads, 0.5 um more is refused" {
-    naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 25.5 1 2:3 1 20n" call sky130A]
-    t::refuses {naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 26.0 1 2:3 1 20n" call sky130A]} \
-        "*call:1: m: diffusion lies 15.085 um*"
+t::check "sizes: the longest gate of the sweep's long mirror reads, 5 nm more is refused" {
+    set table [naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 20.2 1 2:3 1 20n" call sky130A]]
+    t::expect {[dict get $table m reach_nm] == 12085} "[dict get $table m reach_nm] nm"
+    t::refuses {naptile::sizes::parse "m mirror nfet_01v8 4.0 20.205 1 2:3 1 20n" call sky130A} \
+        "*call:1: m: L 20.205 um of nfet_01v8 at W 4.0 um is above 20.2 um, the largest that its models cover*"
 }
 
+# model limits of the MOS devices, at every process corner
+foreach {name row pattern} {
+    "nfet_01v8 at W 50 um"
+        "m mirror nfet_01v8 50.0 20.2 1 1:1 1 20n"
+        "*L 20.205 um of nfet_01v8 at W 50.0 um is above 20.2 um, the largest that its models cover (at tt, no bin holds it)*"
+    "pfet_01v8 at W 0.42 um"
+        "m mirror pfet_01v8 0.42 19.965 1 1:1 1 20n"
+        "*L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)*"
+    "nfet_01v8 at W 0.42 um"
+        "m device nfet_01v8 0.42 18.8 1 - 1 20n"
+        "*L 18.805 um of nfet_01v8 at W 0.42 um is above 18.8 um, the largest that its models cover (at ss, bin nshort_model.41 gives pclm*"
+} {
+    t::check "sizes: $name takes the longest gate that its models cover and refuses 5 nm more" [list apply {{row pattern} {
+        naptile::sizes::parse $row call sky130A
+        lassign $row cell kind device w l
+        set longer [format %.3f [expr {$l + 0.005}]]
+        regsub {\.?0+$} $longer "" longer
+        set past [lreplace $row 4 4 $longer]
+        t::refuses [list naptile::sizes::parse $past call sky130A] $pattern
+    }} $row $pattern]
+}
+
+t::check "sizes: pfet_01v8_lvt at W 0.545 um takes L up to 0.89 um and refuses 0.895 um" {
+    naptile::sizes::parse "m mirror pfet_01v8_lvt 0.545 0.89 1 1:1 1 20n" call sky130A
+    t::refuses {naptile::sizes::parse "m mirror pfet_01v8_lvt 0.545 0.895 1 1:1 1 20n" call sky130A} \
+        "*L 0.895 um of pfet_01v8_lvt at W 0.545 um is above 0.89 um, the largest that its models cover (at ff, bin plowvt_model.41 gives pclm*"
+}
+
+t::check "sizes: a length in the gap of pfet_01v8 at W 0.55 um is refused with the lengths covered" {
+    naptile::sizes::parse "m mirror pfet_01v8 0.55 6.19 1 1:1 1 20n" call sky130A
+    naptile::sizes::parse "m mirror pfet_01v8 0.55 19.595 1 1:1 1 20n" call sky130A
+    foreach l {6.195 10.0 19.59} {
+        t::refuses [list naptile::sizes::parse "m mirror pfet_01v8 0.55 $l 1 1:1 1 20n" call sky130A] \
+            "*L $l um of pfet_01v8 at W 0.55 um lies in a gap of its models, which cover L of 0.15 to 6.19 um and 19.595 to 20.2 um at this W (at ff, bin pshort_model.4? gives pclm*"
+    }
+}
+
+t::check "sizes: the covered lengths agree with the check of each length" {
+    foreach {device w_nm} {pfet_01v8 550 pfet_01v8 7000 pfet_01v8_lvt 545 nfet_01v8 420} {
+        set spans [naptile::models::lengths $device $w_nm]
+        set least [expr {round([lindex [naptile::kit::fact $device smallest] 1] * 1000)}]
+        for {set l_nm $least} {$l_nm <= 20300} {incr l_nm 5} {
+            set fault [naptile::models::fault $device [expr {$w_nm / 1000.0}] [expr {$l_nm / 1000.0}]]
+            set inside 0
+            foreach span $spans {
+                if {$l_nm >= [lindex $span 0] && $l_nm <= [lindex $span 1]} {
+                    set inside 1
+                }
+            }
+            t::expect {($fault eq "") == $inside} "$device W $w_nm nm L $l_nm nm: spans $spans, check '$fault'"
+        }
+    }
+}
+
+# the limit of nfet_01v8 at W 0.42 um is set by ss alone
+t::check "sizes: the limit that holds at every corner is taken in either order of the corners" {
+    set corners $naptile::kit::corners
+    try {
+        foreach order {{tt ss} {ss tt}} {
+            set naptile::kit::corners $order
+            t::expect {[naptile::models::longest nfet_01v8 420] == 18800} "$order: [naptile::models::longest nfet_01v8 420]"
+        }
+        set naptile::kit::corners tt
+        t::expect {[naptile::models::longest nfet_01v8 420] == 20200} "tt: [naptile::models::longest nfet_01v8 420]"
+    } finally {
+        set naptile::kit::corners $corners
+    }
+}
+
+proc t::pdk {root script} {
+    global env
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $root
+    try {
+        uplevel 1 $script
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+}
+
+t::check "sizes: the models are found through magic's PDK_ROOT when the environment has none" {
+    global env
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    try {
+        set ::PDK_ROOT $saved
+        naptile::sizes::parse $t::good call sky130A
+        unset ::PDK_ROOT
+        t::refuses {naptile::sizes::parse $t::good call sky130A} \
+            "*call:1: mirror_x: PDK_ROOT is not set, so the MOS models cannot be read*"
+    } finally {
+        set env(PDK_ROOT) $saved
+        unset -nocomplain ::PDK_ROOT
+    }
+}
+
+foreach {name root pattern} {
+    "a PDK_ROOT without the kit"
+        tests/cases/no_such_pdk "*model library *no_such_pdk/sky130A/libs.tech/combined/sky130.lib.spice cannot be read*"
+    "a missing model file"
+        tests/cases/models_missing_file "*model file *models_missing_file/sky130A/libs.tech/combined/continuous/models_fet.spice cannot be read*"
+    "a device without bins"
+        tests/cases/models_no_bins "*sky130_fd_pr__nfet_01v8 has no model bins (nshort_model.N cards with lmin, lmax, wmin and wmax) at corner tt*"
+    "a card without lmax"
+        tests/cases/models_no_lmax "*card nshort_model.1 of sky130_fd_pr__nfet_01v8 at corner tt has no lmax*"
+    "a library without the ss corner"
+        tests/cases/models_no_corner "*models_no_corner/sky130A/libs.tech/combined/sky130.lib.spice has no section ss*"
+} {
+    t::check "sizes: $name is refused" [list t::pdk [file normalize $root] [list t::refuses \
+        {naptile::sizes::parse $t::good call sky130A} $pattern]]
+}
+
+t::check "sizes: the library without the ss corner serves a reader that asks for tt alone" {
+    set corners $naptile::kit::corners
+    set naptile::kit::corners tt
+    try {
+        t::pdk [file normalize tests/cases/models_no_corner] {
+            naptile::sizes::parse $t::good call sky130A
+        }
+    } finally {
+        set naptile::kit::corners $corners
+    }
+}
+
+# runs one kit device in ngspice by itself; returns the log
+proc t::simulate {device w l corner} {
+    global env
+    set folder [t::tempdir]
+    set path [file join $folder device.sp]
+    set channel [open $path w]
+    puts $channel [join [list "* $device W=$w L=$l at $corner" \
+        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+        "X1 d g 0 0 sky130_fd_pr__$device W=$w L=$l" \
+        "Vd d 0 0.9" "Vg g 0 0.9" \
+        ".control" "set num_threads=1" "op" "print i(Vd)" ".endc" ".end"] \n]
+    close $channel
+    # ngspice writes its BSIM4 check log into the folder it runs in
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $path 2>@1} log
+    cd $here
+    return $log
+}
+
+t::check "sizes: ngspice simulates nfet_01v8 at the reader's limit and finds no bin 5 nm past it" {
+    set most [naptile::sizes::um [naptile::models::longest nfet_01v8 4000]]
+    set log [t::simulate nfet_01v8 4.0 $most tt]
+    t::expect {[regexp -line {^i\(vd\) = } $log]} "L $most um: [string range $log end-400 end]"
+    set past [naptile::sizes::um [expr {[naptile::models::longest nfet_01v8 4000] + 5}]]
+    set log [t::simulate nfet_01v8 4.0 $past tt]
+    t::expect {[string match "*could not find a valid modelname*" $log] && ![regexp -line {^i\(vd\) = } $log]} \
+        "L $past um: [string range $log end-400 end]"
+}
 t::check "kit: every device of every kind has its facts" {
     dict for {kind devices} $naptile::sizes::kinds {
         foreach device $devices {
@@ -133,7 +286,7 @@ t::check "kit: every device of every kind has its facts" {
             lassign [naptile::kit::fact $device smallest] w l
             t::expect {$w > 0 && $l > 0} "$device smallest $w $l"
             if {$kind in {mirror device quad}} {
-                foreach key {diff contact fet well tap rail rail_use largest} {
+                foreach key {diff contact fet well tap rail rail_use} {
                     naptile::kit::fact $device $key
                 }
             }
@@ -164,4 +317,13 @@ t::check "size draw: one seed gives one table, and the reader takes every row" {
 t::check "size draw: a garbled count is refused" {
     t::expect {[catch {exec tclsh scripts/size_draw.tcl 3x 5 2>@1} message]} "accepted"
     t::expect {[string match "*usage:*" $message]} $message
+}
+
+t::check "sizes: ngspice stops pfet_01v8 at W 0.42 um at ss 5 nm past the reader's limit, on pclm" {
+    set most [naptile::models::longest pfet_01v8 420]
+    set log [t::simulate pfet_01v8 0.42 [naptile::sizes::um $most] ss]
+    t::expect {[regexp -line {^i\(vd\) = } $log]} "L $most nm: [string range $log end-400 end]"
+    set log [t::simulate pfet_01v8 0.42 [naptile::sizes::um [expr {$most + 5}]] ss]
+    t::expect {[string match "*Fatal: Pclm = * is not positive*" $log] && ![regexp -line {^i\(vd\) = } $log]} \
+        "L [expr {$most + 5}] nm: [string range $log end-400 end]"
 }

@@ -1,0 +1,4 @@
+* size limits case: combined library with the tt corner alone
+.lib tt
+.include models.spice
+.endl tt
