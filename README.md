@@ -40,13 +40,39 @@ In a quad the A units form one side of a differential pair (drain DA, gate GA) a
 
 The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The rows that the integrator amplifier uses depart from that unit where its currents and its offset ask for it, as the table gives.
 
-The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid, below the device's smallest size or above the 100 um that the MOS models cover, zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um, so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
+The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid or below the device's smallest size, a MOS size that the kit's models do not cover at every process corner (section "Model limits"), zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um, so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
 In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the segments are linked on li1 at alternate ends. R0 and R1 are metal1 pads on the free heads of the first and last segment. Both heads of each dummy are tied to the ring. The drawn uhrpoly is 0.16 um shorter than the l of the size table, because Magic counts 80 nm of each head into the body, so that the extracted L equals l. A res row takes one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and the reader refuses any other.
 
 The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances within 64 units in all, refusing a ratio that needs more. The limit was 32 until the 1:60 mirror of the integrator amplifier, which balances in 61 units.
+
+## Model limits
+
+The largest sizes of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are read by `naptile::models` from the model cards that the benches and sign-off load. These are the sections tt, ss, ff, sf and fs of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` with every file that they include, and a MOS row is accepted only if its W and L simulate at all five. The l column of a row is the L of each gate of a stack, so it is checked as it stands. The library is read once in a process. `PDK_ROOT` is taken from the environment and otherwise, inside Magic, from the variable that the magicrc sets, and `make` exports its own default. A missing `PDK_ROOT`, a model file that cannot be read, a missing section or device, a device without binned cards and a card without one of its four limits all stop the reader.
+
+Each device is a subcircuit whose MOS line names a family of binned cards (`pshort_model.1` to `pshort_model.48` for pfet_01v8), each holding a range of L and W. ngspice 45 takes the last card of the file whose lmin, lmax, wmin and wmax hold the instance's L and W, where a size within 1 nm of a limit counts as held. Bins that abut therefore share their edge and leave no gap, and on an edge the card read later is used. The bins of all three devices end at L = 20.2 um and W = 1010 um, at every corner.
+
+A size inside a bin can still stop ngspice. BSIM4 sizes each parameter of a card as P + PL/Leff + PW/Weff + PP/(Leff Weff) and stops the run on a pclm that is not positive, among other checks. The reader computes the parameters that depend on the size and that this check reads (pclm, drout, dsub, delta and u0) for the card that ngspice takes at each corner, with Leff and Weff moved by the corner's sw_polycd and sw_activecd. BSIM4 also checks vsat at the simulation temperature, which the reader does not follow. In the kit's cards pclm turns negative near some bin edges at ss or ff, so that the lengths covered depend on W.
+
+| device | W (um) | L covered (um) | ended by |
+|---|---|---|---|
+| nfet_01v8 | 0.42 | 0.15 to 18.8 | pclm at ss |
+| nfet_01v8 | 0.425 | 0.15 to 19.49 | pclm at ss |
+| nfet_01v8 | 0.43 to 1010 | 0.15 to 20.2 | lmax |
+| pfet_01v8 | 0.42 to 0.505 | 0.15 to 19.965 at W = 0.42, rising to 20.045 at W = 0.505 | pclm at ss |
+| pfet_01v8 | 0.51 to 0.55 | 0.15 to 7.71 and 17.385 to 20.055 at W = 0.51, narrowing to 0.15 to 6.19 and 19.595 to 20.2 at W = 0.55 | pclm at ff around the gap, at ss or lmax above |
+| pfet_01v8 | 0.555 to 1 | 0.15 to 20.2 | lmax |
+| pfet_01v8 | 1.005 to 1.035 | 0.15 to 5.94 at W = 1.005, rising to 7.865 at W = 1.035 | pclm at ss |
+| pfet_01v8 | 1.04 to 6.97 | 0.15 to 20.2 | lmax |
+| pfet_01v8 | 6.975 to 7 | 0.15 to 8 at W = 6.975, falling to 7.97 at W = 7 | pclm at ff |
+| pfet_01v8 | 7.005 to 1010 | 0.15 to 20.2 | lmax |
+| pfet_01v8_lvt | 0.42 to 0.54 | 0.35 to 20.2 | lmax |
+| pfet_01v8_lvt | 0.545 and 0.55 | 0.35 to 0.89 and 0.35 to 0.81 | pclm at ff |
+| pfet_01v8_lvt | 0.555 to 1010 | 0.35 to 20.2 | lmax |
+
+The table sums up `tclsh scripts/model_limits.tcl` at commit aeada44, which steps W by 5 nm up to 10 um and by 1 um above, and `sh runs/model_limits.sh` at the same commit runs single devices in ngspice at eight of these limits. Each simulates at all five corners and stops 5 nm outside its limit at the corner that sets it (report "MOS model limits"). A row outside these lengths is refused with the limit in its message, for example `L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)`. A length in a gap is refused with the lengths that are covered at that W, and a W above 1010 um with that limit.
 
 ## Layout
 
@@ -77,7 +103,7 @@ Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`.
 
 The build writes an xschem symbol of every cell into `build/xschem/`. A symbol is a primitive in xschem's sense, so a schematic that places it is netlisted as a call of the cell (`x1 IN OUT VSS mirror_n1to4`) and the cell's own netlist from `build/spice/` is included in the deck.
 
-The facts of each device (Magic layers, tap type, rail and its use, SPICE model, smallest and largest W and L, resistor widths) are kept in one table, `naptile/kit.tcl`, which the reader, the leaf painters, the schematic writer and the tilers all read.
+The facts of each device (Magic layers, tap type, rail and its use, SPICE model, smallest W and L, resistor widths) are kept in one table, `naptile/kit.tcl`, which the reader, the leaf painters, the schematic writer and the tilers all read. The table also names the ngspice library and the process corners from which `naptile/models.tcl` reads the largest MOS sizes.
 
 ## Using the library from Magic
 
@@ -103,7 +129,7 @@ A row that the reader refuses writes nothing, and the error names the row as `na
 | `sweep_device_p_min` | pfet_01v8 at its smallest W/L = 0.42/0.15 um, one gate |
 | `sweep_plvt1to4_min` | pfet_01v8_lvt 1:4 mirror at its smallest W/L = 0.42/0.35 um |
 | `sweep_n1to8` | nfet_01v8 1:8 mirror, W/L = 2/1 um, stack of two |
-| `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/25.5 um, 14.585 um from the ring's contacts, the longest gate that the reader accepts for this row |
+| `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/20.2 um, 12.085 um from the ring's contacts, the longest gate that the reader accepts for this row, set by the models (`make` at commit aeada44) |
 | `sweep_quad_n_odd` | nfet_01v8 quad of W/L = 1.005/0.505 um, stack of two |
 | `sweep_mim_min`, `sweep_mim_odd` | 2x2 MiM array of 1 x 1 um units, 3x1 array of 5.005 x 3.005 um units |
 | `sweep_res_min`, `sweep_res_wide` | one res_xhigh_po segment of 0.35 x 0.51 um, three of 1.41 x 5 um |
@@ -169,9 +195,9 @@ The script fails, naming the file and where there is one the line, on no file gi
 
 | path | content |
 |---|---|
-| `naptile/` | the Tcl package: kit table, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
+| `naptile/` | the Tcl package: kit table, model limits, port lists, size table reader, arrangement, schematic and symbol writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep and the Magic build script |
-| `scripts/` | random size-table draw, design-point study and its inputs |
+| `scripts/` | random size-table draw, table of the MOS model limits, design-point study and its inputs |
 | `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, and the phase margin of loop-gain files (`checks/margin.tcl`) |
 | `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows |
 | `lef/` | committed LEF views, equal to the built ones |

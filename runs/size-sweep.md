@@ -22,6 +22,8 @@ The sweep table `primitives/sweep.tbl` is built beside the reference table and s
 | `sweep_res_wide` | 3 segments | no diffusion | 142.32 |
 | `sweep_res_psdm` | 2 segments | no diffusion | 240.48 |
 
+`sweep_n2to3_long` was later shortened from L = 25.5 um to 20.2 um, because no model bin of nfet_01v8 reaches past 20.2 um and the longer row could not be simulated, so its figures above belong to the earlier size (report "MOS model limits").
+
 ## Random draws
 
 Each draw was run as `tclsh scripts/size_draw.tcl COUNT SEED > d.tbl`, `make SIZES=d.tbl`, then `signoff run` of a scratch configuration that lists the drawn cells with `--only drc,lvs,pex,lef`, and `make check-layout SIZES=d.tbl`. The scratch configuration was not committed. Rows that the reader refused were left out by the script, and each was refused for the latch-up reach.
