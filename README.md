@@ -119,7 +119,7 @@ A row that the reader refuses writes nothing, and the error names the row as `na
 
 ## Size sweep
 
-`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes").
+`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes"). `sweep_n2to3_long`, shortened since to its present size, passed them again in the same two commands at commit 9d03e53, where sign-off ended `SIGNOFF PASS`.
 
 | cell | what it exercises |
 |---|---|
