@@ -272,6 +272,12 @@ proc naptile::primitive {fields folder} {
     set units [lindex [units] 0]
     set snap [snap]
     set checking [drc status]
+    set prefix $naptile::leaf_prefix
+    regsub -all {[^a-z0-9_]} [string tolower [file tail [file normalize $folder]]] _ naptile::leaf_prefix
+    if {![regexp {^[a-z]} $naptile::leaf_prefix]} {
+        set naptile::leaf_prefix l$naptile::leaf_prefix
+    }
+    append naptile::leaf_prefix _
     units internal
     snap internal
     drc off
@@ -283,6 +289,7 @@ proc naptile::primitive {fields folder} {
         views $plan $views
         lassign [dict get [check_rules [list $cell] [dict get $views mag]] $cell] count why
     } finally {
+        set naptile::leaf_prefix $prefix
         units $units
         snap $snap
         if {$checking} {

@@ -115,7 +115,7 @@ proc naptile::leaf::segment {name w l} {
 # name and the ring type that ties its body
 proc naptile::leaf::prepare {row} {
     set device [dict get $row device]
-    set unit unit_${device}_w[dict get $row w_nm]_l[dict get $row l_nm]_s[dict get $row stack]
+    set unit ${naptile::leaf_prefix}unit_${device}_w[dict get $row w_nm]_l[dict get $row l_nm]_s[dict get $row stack]
     mos $unit $device [dict get $row w_nm] [dict get $row l_nm] [dict get $row stack]
     set ring_type [naptile::kit::fact $device tap]
     naptile::ring::pieces $ring_type

@@ -98,7 +98,7 @@ proc naptile::mim::build {cell row} {
     set half_strap [expr {$strap / 2}]
     set half_spine [expr {$spine / 2}]
 
-    set unit [unit unit_mim_w${w}_l$l $w $l]
+    set unit [unit ${naptile::leaf_prefix}unit_mim_w${w}_l$l $w $l]
     naptile::newcell $cell
 
     # units

@@ -15,7 +15,7 @@ proc naptile::ring::layers {type} {
 }
 
 proc naptile::ring::piece_name {type part} {
-    return ring_${type}_$part
+    return ${naptile::leaf_prefix}ring_${type}_$part
 }
 
 # one piece: band of tap with contacts, local interconnect and metal 1,

@@ -13,6 +13,9 @@ source [file join $root primitives plan.tcl]
 
 proc build {root tables reference build} {
     lassign [tables $tables $reference] plan plans
+    if {[lsort [lmap table $tables {file normalize $table}]] ne [lsort [lmap table $reference {file normalize $table}]]} {
+        set naptile::leaf_prefix [file rootname [file tail [lindex $tables 0]]]_
+    }
 
     set views {}
     foreach view {mag gds lef spice xschem ext bench} {

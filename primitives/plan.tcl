@@ -6,7 +6,8 @@ lappend auto_path [file join $root naptile]
 package require naptile
 
 # the plan of every table and of each by its name; a table of one's own may
-# not reuse a cell name of the reference tables
+# not reuse a cell name of the reference tables, and its name, which names
+# its folder and its leaf cells, is a cell name too
 proc tables {tables reference} {
     set ours [lmap table $tables {file normalize $table}]
     set taken {}
@@ -14,6 +15,14 @@ proc tables {tables reference} {
         if {[file normalize $path] ni $ours} {
             dict for {cell row} [naptile::sizes::read $path] {
                 dict set taken $cell [dict get $row where]
+            }
+        }
+    }
+    if {[dict size $taken]} {
+        foreach path $tables {
+            set name [file rootname [file tail $path]]
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                error "size table $path: its name '$name' is not a lower-case identifier, which it must be because it names the build folder and prefixes the leaf cells"
             }
         }
     }

@@ -48,6 +48,23 @@ t::check "tables: a table of one's own builds into build/NAME and leaves the oth
         }
         set built [t::listing build/$first/mag]
 
+        # the leaf cells take the table's name, so both folders load in one
+        # session; Magic renames a cell that it finds in two folders on
+        # relative paths
+        t::expect {[file exists build/$first/mag/${first}_ring_ptap_corner.mag]
+            && ![file exists build/$first/mag/ring_ptap_corner.mag]} "leaf cells: [glob -tails -directory build/$first/mag *]"
+        set log [t::magic [format {
+            addpath %s
+            addpath %s
+            load both_folders
+            getcell ex_n1to2
+            getcell mirror_n1to4
+            expand
+            puts "loaded [lsort [cellname list allcells]]"
+        } build/$first/mag build/mag]]
+        t::expect {![regexp {Duplicate cell|name conflict|unavailable} $log]} "session: [string range $log end-600 end]"
+        t::expect {[regexp {loaded .*ex_n1to2.*mirror_n1to4} $log]} "session: [string range $log end-600 end]"
+
         lassign [t::make SIZES=$two] status output
         t::expect {$status == 0} "make SIZES=$two: $output"
         lassign [t::make] status output
@@ -159,4 +176,11 @@ t::check "tables: each mirror and quad of a table has its sign-off row" {
     t::expect {[string match "*\ncells = \\\[\"mirror_n1to1\", \"mirror_n1to1_wide\", *" [naptile::bench::cells $t::plan]]} \
         [naptile::bench::cells $t::plan]
     t::refuses {naptile::bench::deck test {odd {kind nokind}}} "odd: no bench for kind nokind"
+}
+
+t::check "tables: a table's name must be a lower-case identifier" {
+    set table [t::copy_table tests/cases/example.tbl My-cells]
+    lassign [t::make SIZES=$table] status output
+    t::expect {$status != 0 && [string match "*its name 'My-cells' is not a lower-case identifier*" $output]} "make: $output"
+    t::expect {![file exists build/My-cells]} "build/My-cells was written"
 }

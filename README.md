@@ -10,7 +10,7 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
+The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT` is not set, but Magic's start command and the `.lib` line of an ngspice deck below need it in the environment (`export PDK_ROOT=/opt/pdk` for a kit installed there). The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -41,7 +41,7 @@ In a quad the A units form one side of a differential pair (drain DA, gate GA) a
 
 The sizes are read from `primitives/sizes.tbl`. One unit is a series stack of four nfet_01v8 or pfet_01v8 gates of W/L = 1/5 um on one diffusion strip, so that a unit is a 1/20 um device with the area of four short ones, at a design current of 20 nA per unit. The rows that the integrator amplifier uses depart from that unit where its currents and its offset ask for it, as the table gives.
 
-The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid or below the device's smallest size, a MOS size that the kit's models do not cover at every process corner (section "Model limits"), zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um, so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
+The reader refuses a row before anything is written, with the table's path, the line and the cell in its message. It refuses a W or L off the 0.005 um grid or below the device's smallest size, a MOS size that the kit's models do not cover at every process corner (section "Model limits"), zero units, a mirror in more than one row (mirrors are tiled as one row), a garbled row and a kit other than sky130A. It also computes the cell's outline as the tiler will draw it and refuses a row whose farthest diffusion point lies more than 14.915 um from the nearest contact of its ring, the reach of the latch-up rules LU.2 and LU.3 as Magic's full deck grows it from the contact. A wide 1:8 mirror of W/L = 4/8 um in stacks of four is refused at 18.585 um. Magic's own latch-up check flags that row too, but passes a 2:3 mirror of W/L = 4/30 um at 17.085 um (a length that the reader now refuses first, as past the models), so the reader is the stricter of the two (the report "Primitives at other sizes", section "Latch-up reach", from `make test` at commit 3b478fa).
 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
@@ -86,7 +86,7 @@ The table sums up `tclsh scripts/model_limits.tcl` at commit aeada44, which step
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
-A dummy of one gate has its source and drain on the rail, and a dummy resistor segment has both ends on SUB. Magic's extractor gathers the ends of a device by net, so it finds one end on such a device, writes the device with both ends on that net and warns that a terminal is missing (`device missing 1 terminal; connecting remainder to node VDD`). No drawing with every terminal on the rail avoids the warning, and the device that Magic writes is the dummy of the schematic, so LVS matches. Mirrors and quads of one-gate units therefore warn once for each dummy, two a row, and every resistor twice. A dummy stack of two or more gates has a series net between its gates and gives no warning, and neither does a MiM dummy, because Magic takes the top plate of a capacitor as its gate and needs the bottom plate as its only terminal. After the flat extraction of each cell the build reads Magic's feedback and writes one line in place of Magic's bare count of warnings, for example
+A dummy of one gate has its source and drain on the rail, and a dummy resistor segment has both ends on SUB. Magic's extractor gathers the ends of a device by net, so it finds one end on such a device, writes the device with both ends on that net and warns that a terminal is missing (`device missing 1 terminal; connecting remainder to node VDD`). No drawing with every terminal on the rail avoids the warning, and the device that Magic writes is the dummy of the schematic, so LVS matches. Mirrors and quads of one-gate units therefore warn once for each dummy, two a row, and every resistor twice. A dummy stack of two or more gates has a series net between its gates and gives no warning, and neither does a MiM dummy, because Magic takes the top plate of a capacitor as its gate and needs the bottom plate as its only terminal. After the flat extraction of each cell the build reads Magic's feedback and writes one line into the build log (`build/primitives.log`, or the log of a table's own folder) in place of Magic's bare count of warnings, for example
 
     quad_p: 4 dummies of one gate have gate, source and drain on B, and Magic extracts each with one diffusion terminal and a warning that the other is missing
 
@@ -110,13 +110,13 @@ Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`.
 
 The build writes an xschem symbol of every cell into `build/xschem/`. The symbol carries the cell's subcircuit, the same text as in `build/spice/`, in its `spice_sym_def` attribute. A schematic that places it is netlisted as a call of the cell (`x1 IN OUT VSS mirror_n1to4`), and xschem writes the `.subckt` into the deck once, however many instances there are. The deck then needs only the kit's model library, and a symbol copied away from the build folder works the same.
 
-A symbol is placed by its file name alone (`C {mirror_n1to4.sym} ...`), which xschem looks up on its library path. The path is set in the `xschemrc` of the project folder or in `~/.xschem/xschemrc`, with the clone's absolute path in place of `<clone>`:
+A symbol is placed by its file name alone (`C {mirror_n1to4.sym} ...`), which xschem looks up on its library path. The path is set in an `xschemrc` in the folder where xschem is started, or in `~/.xschem/xschemrc`, with the clone's absolute path in place of `<clone>`:
 
 ```
 append XSCHEM_LIBRARY_PATH :<clone>/build/xschem
 ```
 
-A size table of one's own is built into `build/<table name>/xschem`, which is appended with a line of its own.
+A size table of one's own is built into `build/<table name>/xschem`, which is appended with a line of its own. A schematic is netlisted in batch with `xschem -n -s -q -x -o OUTDIR --rcfile xschemrc FILE.sch`, which writes `OUTDIR/FILE.spice`.
 
 The model library is added to the deck by hand or as a `code_shown.sym` element of the schematic whose value is the line, here for a kit under `/opt/pdk`:
 
@@ -138,13 +138,13 @@ One call builds one primitive from the fields of one size-table row and writes i
 
     % lappend auto_path naptile
     % package require naptile
-    % naptile::primitive {mirror_n2to3 mirror nfet_01v8 1.5 2.0 2 2:3 1 50n} mine
+    % naptile::primitive {mirror_n2to3 mirror nfet_01v8 1.5 2.0 2 2:3 1 50n} build/calls
 
-A row that the reader refuses writes nothing, and the error names the row as `naptile::primitive:1`. The call returns the path of the `.mag` file (`mine/mag/mirror_n2to3.mag`) and prints
+A row that the reader refuses writes nothing, and the error names the row as `naptile::primitive:1`. The call returns the path of the `.mag` file (`build/calls/mag/mirror_n2to3.mag`) and prints
 
     built mirror_n2to3 (ABBBA), 0 magic drc errors, diffusion within 4.085 um of a ring contact
 
-with the placement pattern, the count of Magic's full rule deck and the farthest diffusion point from a contact of the ring. `python3 checks/layout.py --build mine mirror_n2to3` runs the layout checks on it. For many cells, a size table of one's own is the better route.
+with the placement pattern, the count of Magic's full rule deck and the farthest diffusion point from a contact of the ring. `python3 checks/layout.py --build build/calls mirror_n2to3` runs the layout checks on it. The leaf cells take the folder's name as a prefix (`calls_unit_nfet_01v8_w1500_l2000_s2`), for the reason given under "Tables of one's own". For many cells, a size table of one's own is the better route.
 
 ## Tables of one's own
 
@@ -160,7 +160,20 @@ A size table written as `primitives/sizes.tbl` is built with `make SIZES=path/to
 | `bench/` | a testbench of every cell of the table (`name.sp`) and its sign-off rows (`name.toml`, `cells.toml`) |
 | `primitives.log` | Magic's output of the build |
 
-Building one table leaves `build/` and every other table's folder as they were, and `make` of the reference tables leaves `build/name/` alone, so each table is built once and stays until `make clean SIZES=path/to/name.tbl` (or `make distclean`, which removes every build). A table builds one folder, its name may not be that of a folder of the reference build (such as `lef` or `bench`), and its cells may not take the name of a reference cell, because a Magic session or a deck that reads both folders would then find two cells of one name. Leaf cells are named after their sizes (such as `unit_nfet_01v8_w2000_l4000_s1`), so two folders that hold one leaf hold the same drawing.
+Building one table leaves `build/` and every other table's folder as they were, and `make` of the reference tables leaves `build/name/` alone, so each table is built once and stays until `make clean SIZES=path/to/name.tbl` (or `make distclean`, which removes every build). A table builds one folder. Its name must be a lower-case identifier and may not be that of a folder of the reference build (such as `lef` or `bench`), and its cells may not take the name of a reference cell, because a Magic session or a deck that reads both folders would then find two cells of one name. The leaf cells of the folder take the table's name as a prefix (`mine_unit_nfet_01v8_w2000_l4000_s1`, `mine_ring_ptap_corner`) for the same reason: Magic, finding one cell name in two folders on relative paths, renames one of them (`Cell name conflict`), and a `writeall` then leaves the other cell's `.mag` naming a file that does not exist.
+
+The columns of a row are those of `primitives/sizes.tbl`, whose head comments give them in full:
+
+| column | content |
+|---|---|
+| cell | the cell's name, a lower-case identifier |
+| kind | `mirror`, `device`, `quad`, `mim` or `res` |
+| device | nfet_01v8, pfet_01v8 or pfet_01v8_lvt for MOS kinds, cap_mim_m3_1 or res_xhigh_po |
+| w, l | um, of one gate of a stack, of one MiM top plate or of one resistor segment |
+| stack | gates in series in one unit, or resistor segments in series (`-` for a MiM array) |
+| ratio | A:B for a mirror (input:output units before balancing), `-` for a device, 4:4 for a quad, columns x rows of active units for a MiM array |
+| rows | 1 for a mirror or device, 2 for a quad, `-` otherwise |
+| iunit | the design current of one unit (such as 20n), which the table's bench feeds; `-` for MiM arrays and resistors |
 
 A Magic session places the cells after `addpath build/name/mag` (and `addpath build/mag` for the reference cells), for example `getcell my_n1to2`. An ngspice deck reads the kit's models and the cell's netlist:
 
@@ -175,11 +188,11 @@ The `.lib` line is the one of section "Ports", and a relative include path is re
 
 Magic's own start-up lines and any error of a later step go to `build/name/primitives.log`, whose error lines are printed when the build fails.
 
-The table is signed off with
+The table is signed off, once it is built, with
 
     signoff run signoff/table.toml -D table=name
 
-which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors) and each quad to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). The spread of each over 40 mismatch samples at tt, a device's drain current at |VGS| = |VDS| = VDD / 2, an array's capacitance and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the sweep's rows from there, so every row of the sweep is simulated.
+which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). The spread of each over 40 mismatch samples at tt, a device's drain current at |VGS| = |VDS| = VDD / 2, an array's capacitance and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the sweep's rows from there, so every row of the sweep is simulated.
 
 ## Size sweep
 
