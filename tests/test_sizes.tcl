@@ -222,7 +222,7 @@ t::check "sizes: the models are found through magic's PDK_ROOT when the environm
     }
 }
 
-foreach {name root pattern} {
+foreach {name tree pattern} {
     "a PDK_ROOT without the kit"
         tests/cases/no_such_pdk "*model library *no_such_pdk/sky130A/libs.tech/combined/sky130.lib.spice cannot be read*"
     "a missing model file"
@@ -234,7 +234,7 @@ foreach {name root pattern} {
     "a library without the ss corner"
         tests/cases/models_no_corner "*models_no_corner/sky130A/libs.tech/combined/sky130.lib.spice has no section ss*"
 } {
-    t::check "sizes: $name is refused" [list t::pdk [file normalize $root] [list t::refuses \
+    t::check "sizes: $name is refused" [list t::pdk [file normalize $tree] [list t::refuses \
         {naptile::sizes::parse $t::good call sky130A} $pattern]]
 }
 
