@@ -24,6 +24,7 @@ namespace eval naptile::models {
     variable known {}
     variable faults {}
     variable spans {}
+    variable edges {}
 }
 
 namespace eval naptile::models::tcl::mathfunc {}
@@ -62,6 +63,28 @@ proc naptile::models::number {text} {
     }
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12 mil 25.4e-6}
     return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+}
+
+# value of a plain number as ngspice's INPevaluate reads it, or "" for
+# other text. The digits are summed as a whole number and scaled by a power
+# of ten, which can miss the nearest double by an ulp.
+proc naptile::models::spice_number {text} {
+    if {![regexp -nocase {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:[ed]([-+]?[0-9]+))?$} $text -> sign whole fraction power]
+            || "$whole$fraction" eq ""} {
+        return ""
+    }
+    set mantissa 0.0
+    foreach digit [split $whole$fraction ""] {
+        set mantissa [expr {10 * $mantissa + $digit}]
+    }
+    set exponent [expr {($power eq "" ? 0 : [scan $power %d]) - [string length $fraction]}]
+    return [expr {($sign eq "-" ? -1 : 1) * $mantissa * pow(10.0, $exponent)}]
+}
+
+# a double rounded to single precision, as a C cast to float rounds it
+proc naptile::models::single {value} {
+    binary scan [binary format f $value] f rounded
+    return $rounded
 }
 
 # directives of one file, by section ("" outside any .lib section): include,
@@ -291,7 +314,13 @@ proc naptile::models::bins {name body corner} {
             if {![dict exists $card $key]} {
                 error "$where has no $key"
             }
-            dict set bin $key [evaluate [dict get $card $key] $local]
+            set text [dict get $card $key]
+            set value [spice_number $text]
+            if {$value eq ""} {
+                error "$where gives $key as '$text', not as a number that ngspice's binning reads"
+            }
+            dict set bin $key [evaluate $text $local]
+            dict set bin ${key}_single [single $value]
         }
         foreach {key default} $geometry {
             dict set bin $key [expr {[dict exists $card $key] ? [evaluate [dict get $card $key] $local] : $default}]
@@ -367,6 +396,7 @@ proc naptile::models::load {} {
             error "the models of corner $corner set no scale, so sizes in um cannot be matched to their bins"
         }
         dict set loaded $corner scale [evaluate $scale {}]
+        dict set loaded $corner single [single [dict get $loaded $corner scale]]
         foreach name $wanted {
             if {![dict exists $found $name]} {
                 error "$name is not defined at corner $corner of $library"
@@ -378,20 +408,40 @@ proc naptile::models::load {} {
     return $loaded
 }
 
-# ngspice's rule: a size within 1 nm of either limit, or between them, is
-# in the bin, so bins that abut share their edge and leave no gap
+# a size in um, as the netlist writes it, in m as ngspice bins it: in
+# single precision, as the hsa subcircuit expander multiplies it by the
+# scale, and as a double
+proc naptile::models::size {facts text} {
+    set value [spice_number $text]
+    if {$value eq ""} {
+        error "size '$text' is not a plain number"
+    }
+    return [list [single [expr {[dict get $facts single] * [single $value]}]] [expr {$value * [dict get $facts scale]}]]
+}
+
+# within 1 nm of either limit or between them, in double
 proc naptile::models::inside {value least most} {
     return [expr {abs($value - $least) < 1e-9 || abs($value - $most) < 1e-9
         || ($least < $value && $value < $most)}]
 }
 
-# the bin that ngspice takes for L and W in m: the last that holds them,
+# whether a bin holds a size along key (l or w). Under ngbehavior=hsa the
+# subcircuit expander keeps only the cards with min <= size < max in single
+# precision, so a size on a shared edge is held by the bin that starts
+# there and one on the outermost lmax or wmax by none. The bin must then
+# hold it within 1 nm in double as well, the rule of the model lookup.
+proc naptile::models::within {bin key size} {
+    lassign $size rounded value
+    return [expr {$rounded >= [dict get $bin ${key}min_single] && $rounded < [dict get $bin ${key}max_single]
+        && [inside $value [dict get $bin ${key}min] [dict get $bin ${key}max]]}]
+}
+
+# the bin that ngspice takes for sizes l and w: the last that holds them,
 # because its model table lists the cards in reverse order of reading
 proc naptile::models::pick {bins l w} {
     for {set i [expr {[llength $bins] - 1}]} {$i >= 0} {incr i -1} {
         set bin [lindex $bins $i]
-        if {[inside $l [dict get $bin lmin] [dict get $bin lmax]]
-                && [inside $w [dict get $bin wmin] [dict get $bin wmax]]} {
+        if {[within $bin l $l] && [within $bin w $w]} {
             return $bin
         }
     }
@@ -440,13 +490,14 @@ proc naptile::models::fault {device w l} {
     }
     set reason ""
     dict for {corner facts} $loaded {
-        set scale [dict get $facts scale]
-        set bin [pick [dict get $facts bins $model] [expr {$l * $scale}] [expr {$w * $scale}]]
+        set l_size [size $facts $l]
+        set w_size [size $facts $w]
+        set bin [pick [dict get $facts bins $model] $l_size $w_size]
         if {$bin eq ""} {
             set reason "at $corner, no bin holds it"
             break
         }
-        set stop [stops $bin [expr {$l * $scale}] [expr {$w * $scale}]]
+        set stop [stops $bin [lindex $l_size 1] [lindex $w_size 1]]
         if {$stop ne ""} {
             set reason "at $corner, bin [dict get $bin name] gives $stop, on which ngspice stops"
             break
@@ -456,18 +507,34 @@ proc naptile::models::fault {device w l} {
     return $reason
 }
 
-# largest W or L in nm on the 5 nm grid that the bins of a device reach at
-# every corner
+# largest W or L in nm on the 5 nm grid that some bin holds at every
+# corner, found from the largest limit downwards
 proc naptile::models::reach {device key} {
     set model [string tolower [naptile::kit::fact $device model]]
     set most ""
     dict for {corner facts} [load] {
-        set scale [dict get $facts scale]
+        set bins [dict get $facts bins $model]
         set largest 0
-        foreach bin [dict get $facts bins $model] {
+        foreach bin $bins {
             set largest [expr {max($largest, [dict get $bin ${key}max])}]
         }
-        set nm [expr {5 * int(floor(($largest / $scale * 1000.0 + 1e-6) / 5))}]
+        set nm [expr {5 * int(floor(($largest / [dict get $facts scale] * 1000.0 + 1e-6) / 5))}]
+        for {set tries 0} {$tries < 10} {incr tries} {
+            set found 0
+            foreach bin $bins {
+                if {[within $bin $key [size $facts [naptile::sizes::um $nm]]]} {
+                    set found 1
+                    break
+                }
+            }
+            if {$found} {
+                break
+            }
+            incr nm -5
+        }
+        if {!$found} {
+            error "no bin of $model holds the largest $key of its cards at corner $corner"
+        }
         set most [expr {$most eq "" ? $nm : min($most, $nm)}]
     }
     return $most
@@ -575,16 +642,17 @@ proc naptile::models::lengths {device w_nm} {
     set covered [list [list $least [reach $device l]]]
     dict for {corner facts} $loaded {
         set scale [dict get $facts scale]
-        set w [expr {$w_nm * 1e-3 * $scale}]
+        set w_size [size $facts [naptile::sizes::um $w_nm]]
+        set w [lindex $w_size 1]
         set free $covered
         set taken {}
         set bins [dict get $facts bins $model]
         for {set i [expr {[llength $bins] - 1}]} {$i >= 0 && [llength $free]} {incr i -1} {
             set bin [lindex $bins $i]
-            if {![inside $w [dict get $bin wmin] [dict get $bin wmax]]} {
+            if {![within $bin w $w_size]} {
                 continue
             }
-            lassign [held $bin $scale] from to
+            lassign [held $bin $facts] from to
             set rest {}
             foreach span $free {
                 lassign $span free_from free_to
@@ -611,12 +679,18 @@ proc naptile::models::lengths {device w_nm} {
 }
 
 # grid lengths in nm from the first to the last that a bin holds
-proc naptile::models::held {bin scale} {
+proc naptile::models::held {bin facts} {
+    variable edges
+    set scale [dict get $facts scale]
+    set key [list {*}[dict filter $bin key lmin lmax lmin_single lmax_single] $scale]
+    if {[dict exists $edges $key]} {
+        return [dict get $edges $key]
+    }
     set from [expr {5 * int(round([dict get $bin lmin] / $scale * 200.0))}]
     set to [expr {5 * int(round([dict get $bin lmax] / $scale * 200.0))}]
-    set in [list apply {{bin scale g} {
-        naptile::models::inside [expr {$g * 1e-3 * $scale}] [dict get $bin lmin] [dict get $bin lmax]
-    }} $bin $scale]
+    set in [list apply {{bin facts g} {
+        naptile::models::within $bin l [naptile::models::size $facts [naptile::sizes::um $g]]
+    }} $bin $facts]
     foreach nudge {0 1} {
         if {![{*}$in $from]} {
             incr from 5
@@ -629,6 +703,7 @@ proc naptile::models::held {bin scale} {
             incr to 5
         }
     }
+    dict set edges $key [list $from $to]
     return [list $from $to]
 }
 

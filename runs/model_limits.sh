@@ -1,17 +1,26 @@
 #!/usr/bin/env bash
-# sh runs/model_limits.sh: runs single MOS devices in ngspice on the edges of
-# their bins, then at the limits that the size reader gives, at every
-# process corner, and 5 nm past each limit at the corner that sets it
+# sh runs/model_limits.sh: runs single MOS devices in ngspice under
+# ngbehavior=hsa, as sign-off runs them, on the edges of their bins, then at
+# the limits that the size reader gives, at every process corner, and 5 nm
+# past each limit at the corner that sets it
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 work=build/runs/model_limits
-mkdir -p "$work"
+
+# hsa runs with the kit's compatibility mode and BSIM4's checks on, kit runs
+# with the kit's start-up file as it stands (ng_nomodcheck turns the checks
+# off), plain runs with no start-up file
+mkdir -p "$work/hsa" "$work/kit" "$work/plain"
+echo "set ngbehavior=hsa" > "$work/hsa/.spiceinit"
+cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$work/kit/.spiceinit"
+rm -f "$work/plain/.spiceinit"
 
 simulate() {
-    local device=$1 w=$2 l=$3 corner=$4
-    local deck="$work/${device}_${w}_${l}_$corner.sp"
-    cat > "$deck" <<EOF
+    local device=$1 w=$2 l=$3 corner=$4 mode=${5:-hsa}
+    local folder="$work/$mode"
+    local deck="${device}_${w}_${l}_$corner.sp"
+    cat > "$folder/$deck" <<DECK
 * $device W=$w L=$l at $corner
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner
 X1 d g 0 0 sky130_fd_pr__$device W=$w L=$l
@@ -24,11 +33,11 @@ print i(Vd)
 show m.x1.msky130_fd_pr__$device : model
 .endc
 .end
-EOF
-    # ngspice writes its BSIM4 check log into the folder it runs in
+DECK
+    # ngspice reads .spiceinit and writes its BSIM4 check log in the folder it runs in
     local log
-    log=$(cd "$work" && ngspice -b "$(basename "$deck")" 2>&1 || true)
-    printf '%s W=%s L=%s %s: ' "$device" "$w" "$l" "$corner"
+    log=$(cd "$folder" && ngspice -b "$deck" 2>&1 || true)
+    printf '%s W=%s L=%s %s %s: ' "$device" "$w" "$l" "$corner" "$mode"
     local card
     card=$(grep -m1 -oE 'x1:[a-z_]+\.[0-9]+' <<< "$log" | cut -d: -f2 || true)
     if grep -q '^i(vd) = ' <<< "$log"; then
@@ -38,14 +47,30 @@ EOF
     fi
 }
 
-# a size within 1 nm of lmax is in the bin; where two bins hold a size,
-# ngspice takes the one read last
-simulate nfet_01v8 4.0 20.2009 tt
-simulate nfet_01v8 4.0 20.2011 tt
-simulate pfet_01v8 1.0 10.0 ss
-simulate pfet_01v8 1.005 10.0 ss
+# bin edges: under hsa a size is held by a card if min <= size < max in
+# single precision, so the card that starts on a shared edge takes it and
+# the outermost lmax and wmax are held by none
+simulate nfet_01v8 4.0 20.195 tt
+simulate nfet_01v8 4.0 20.2 tt
+simulate nfet_01v8 4.0 20.2 tt plain
+simulate nfet_01v8 4.0 20.199997 tt
+simulate nfet_01v8 4.0 20.199998 tt
+simulate nfet_01v8 4.0 8.0 tt
+simulate nfet_01v8 4.0 8.0 tt plain
+simulate nfet_01v8 4.0 7.995 tt
+simulate nfet_01v8 1009.995 3.0 tt
+simulate nfet_01v8 1010 3.0 tt
+simulate pfet_01v8 0.55 10.0 ff
+simulate pfet_01v8 0.55 10.0 ff plain
+simulate pfet_01v8 0.5499999 10.0 tt
+simulate pfet_01v8 0.54999999 10.0 tt
+simulate pfet_01v8 1.0 3.0 tt
+simulate pfet_01v8 1.0 3.0 tt plain
 simulate pfet_01v8 7.0 10.0 ff
-simulate pfet_01v8 7.005 10.0 ff
+simulate pfet_01v8 7.0 10.0 ff plain
+simulate pfet_01v8_lvt 4.0 1.5 tt
+simulate pfet_01v8_lvt 4.0 1.495 tt
+simulate pfet_01v8_lvt 0.42 0.35 tt
 
 # device, W, L at the limit, L 5 nm past it, corner that sets the limit
 while read -r device w at past corner; do
@@ -53,13 +78,21 @@ while read -r device w at past corner; do
         simulate "$device" "$w" "$at" "$each"
     done
     simulate "$device" "$w" "$past" "$corner"
-done <<EOF
-nfet_01v8 4.0 20.2 20.205 tt
+done <<LIMITS
+nfet_01v8 4.0 20.195 20.2 tt
 nfet_01v8 0.42 18.8 18.805 ss
 pfet_01v8 0.42 19.965 19.97 ss
-pfet_01v8 0.55 6.19 6.195 ff
-pfet_01v8 0.55 19.595 19.59 ff
+pfet_01v8 0.545 6.31 6.315 ff
+pfet_01v8 0.545 19.555 19.55 ff
+pfet_01v8 1.0 5.555 5.56 ss
 pfet_01v8 1.005 5.94 5.945 ss
-pfet_01v8 7.0 7.97 7.975 ff
+pfet_01v8 6.975 7.995 8.0 ff
+pfet_01v8 7.0 20.195 20.2 tt
 pfet_01v8_lvt 0.545 0.89 0.895 ff
-EOF
+LIMITS
+
+# the kit's start-up file turns BSIM4's checks off, so a size past a pclm
+# limit runs there
+simulate pfet_01v8 1.0 5.56 ss kit
+simulate nfet_01v8 0.42 18.805 ss kit
+simulate nfet_01v8 4.0 20.2 tt kit

@@ -17,7 +17,7 @@ if {![string is double -strict $fine] || ($coarse ne "" && ![string is double -s
 
 # the corner and check that end a span, from the length 5 nm outside it
 proc ending {device w l} {
-    set reason [naptile::models::fault $device [expr {$w / 1000.0}] [expr {$l / 1000.0}]]
+    set reason [naptile::models::fault $device [naptile::sizes::um $w] [naptile::sizes::um $l]]
     if {[regexp {^at (\w+), no bin} $reason -> corner]} {
         return "no bin at $corner"
     }

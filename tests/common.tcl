@@ -25,6 +25,15 @@ proc t::devices {text} {
     return $found
 }
 
+# the start-up file that sign-off writes for the kit, which bins sizes
+# under ngbehavior=hsa. ng_nomodcheck is left out, so that BSIM4's
+# parameter checks still stop a run.
+proc t::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa"
+    close $channel
+}
+
 # runs a bench deck with the kit's tt models, the built schematics and the hand-written blocks
 # named, in a folder of its own that t::folder then holds; returns name = value pairs
 proc t::bench {deck {blocks {}}} {
@@ -51,6 +60,7 @@ proc t::bench {deck {blocks {}}} {
     lappend lines [read $channel]
     close $channel
     set path [file join $folder bench.sp]
+    t::spiceinit $folder
     set out [open $path w]
     puts $out [join $lines \n]
     close $out

@@ -37,7 +37,7 @@ foreach {name row pattern} {
     "device in 2 rows"       "device_x device nfet_01v8 1.0 5.0 4 - 2 20n" "*a device row takes ratio - and 1 row*"
     "mirror without a ratio" "mirror_x mirror nfet_01v8 1.0 5.0 4 - 1 20n" "*ratio '-' is not written as A:B*"
     "unknown device"         "mirror_x mirror nfet_99v9 1.0 5.0 4 1:4 1 20n" "*device 'nfet_99v9'*"
-    "W past the widest bin"  "mirror_x mirror nfet_01v8 1010.005 5.0 1 1:4 1 20n" "*W 1010.005 um of nfet_01v8 is above 1010 um, the largest that its models cover (at tt, no bin holds it)*"
+    "W on the widest wmax"   "mirror_x mirror nfet_01v8 1010.0 5.0 1 1:4 1 20n" "*W 1010.0 um of nfet_01v8 is above 1009.995 um, the largest that its models cover (at tt, no bin holds it)*"
     "a mirror in two rows"   "mirror_x mirror nfet_01v8 1.0 5.0 4 2:2 2 20n" "*a mirror row takes 1 row, not '2'*"
     "MiM W just below 1.0"   "mim_x mim cap_mim_m3_1 0.995 5.0 - 2x2 - -" "*W 0.995 um of cap_mim_m3_1 is below 1.0 um*"
     "res L just below 0.51"  "res_x res res_xhigh_po 0.35 0.505 1 - - -" "*L 0.505 um of res_xhigh_po is below 0.51 um*"
@@ -120,17 +120,26 @@ t::check "sizes: a point exactly at the latch-up reach passes, 5 nm past it fail
 }
 
 t::check "sizes: the longest gate of the sweep's long mirror reads, 5 nm more is refused" {
-    set table [naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 20.2 1 2:3 1 20n" call sky130A]]
+    set table [naptile::arranged [naptile::sizes::parse "m mirror nfet_01v8 4.0 20.195 1 2:3 1 20n" call sky130A]]
     t::expect {[dict get $table m reach_nm] == 12085} "[dict get $table m reach_nm] nm"
-    t::refuses {naptile::sizes::parse "m mirror nfet_01v8 4.0 20.205 1 2:3 1 20n" call sky130A} \
-        "*call:1: m: L 20.205 um of nfet_01v8 at W 4.0 um is above 20.2 um, the largest that its models cover*"
+    t::refuses {naptile::sizes::parse "m mirror nfet_01v8 4.0 20.2 1 2:3 1 20n" call sky130A} \
+        "*call:1: m: L 20.2 um of nfet_01v8 at W 4.0 um is above 20.195 um, the largest that its models cover (at tt, no bin holds it)*"
+}
+
+t::check "sizes: W on the widest bin's last grid point reads, 5 nm more is refused" {
+    naptile::sizes::parse "m device nfet_01v8 1009.995 5.0 1 - 1 20n" call sky130A
+    t::refuses {naptile::sizes::parse "m device nfet_01v8 1010 5.0 1 - 1 20n" call sky130A} \
+        "*W 1010 um of nfet_01v8 is above 1009.995 um, the largest that its models cover (at tt, no bin holds it)*"
 }
 
 # model limits of the MOS devices, at every process corner
 foreach {name row pattern} {
     "nfet_01v8 at W 50 um"
-        "m mirror nfet_01v8 50.0 20.2 1 1:1 1 20n"
-        "*L 20.205 um of nfet_01v8 at W 50.0 um is above 20.2 um, the largest that its models cover (at tt, no bin holds it)*"
+        "m mirror nfet_01v8 50.0 20.195 1 1:1 1 20n"
+        "*L 20.2 um of nfet_01v8 at W 50.0 um is above 20.195 um, the largest that its models cover (at tt, no bin holds it)*"
+    "pfet_01v8 at W 1 um"
+        "m mirror pfet_01v8 1.0 5.555 1 1:1 1 20n"
+        "*L 5.56 um of pfet_01v8 at W 1.0 um is above 5.555 um, the largest that its models cover (at ss, bin pshort_model.26 gives pclm*"
     "pfet_01v8 at W 0.42 um"
         "m mirror pfet_01v8 0.42 19.965 1 1:1 1 20n"
         "*L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)*"
@@ -154,17 +163,25 @@ t::check "sizes: pfet_01v8_lvt at W 0.545 um takes L up to 0.89 um and refuses 0
         "*L 0.895 um of pfet_01v8_lvt at W 0.545 um is above 0.89 um, the largest that its models cover (at ff, bin plowvt_model.41 gives pclm*"
 }
 
-t::check "sizes: a length in the gap of pfet_01v8 at W 0.55 um is refused with the lengths covered" {
-    naptile::sizes::parse "m mirror pfet_01v8 0.55 6.19 1 1:1 1 20n" call sky130A
-    naptile::sizes::parse "m mirror pfet_01v8 0.55 19.595 1 1:1 1 20n" call sky130A
-    foreach l {6.195 10.0 19.59} {
-        t::refuses [list naptile::sizes::parse "m mirror pfet_01v8 0.55 $l 1 1:1 1 20n" call sky130A] \
-            "*L $l um of pfet_01v8 at W 0.55 um lies in a gap of its models, which cover L of 0.15 to 6.19 um and 19.595 to 20.2 um at this W (at ff, bin pshort_model.4? gives pclm*"
+t::check "sizes: a length in the gap of pfet_01v8 at W 0.545 um is refused with the lengths covered" {
+    naptile::sizes::parse "m mirror pfet_01v8 0.545 6.31 1 1:1 1 20n" call sky130A
+    naptile::sizes::parse "m mirror pfet_01v8 0.545 19.555 1 1:1 1 20n" call sky130A
+    foreach l {6.315 10.0 19.55} {
+        t::refuses [list naptile::sizes::parse "m mirror pfet_01v8 0.545 $l 1 1:1 1 20n" call sky130A] \
+            "*L $l um of pfet_01v8 at W 0.545 um lies in a gap of its models, which cover L of 0.15 to 6.31 um and 19.555 to 20.175 um at this W (at ff, bin pshort_model.4? gives pclm*"
+    }
+}
+
+# on the shared edge at W 0.55 um the bin that starts there is taken
+t::check "sizes: pfet_01v8 at W 0.55 um takes every L up to 20.195 um" {
+    t::expect {[naptile::models::lengths pfet_01v8 550] eq {{150 20195}}} "[naptile::models::lengths pfet_01v8 550]"
+    foreach l {6.195 10.0 19.59 20.195} {
+        naptile::sizes::parse "m mirror pfet_01v8 0.55 $l 1 1:1 1 20n" call sky130A
     }
 }
 
 t::check "sizes: the covered lengths agree with the check of each length" {
-    foreach {device w_nm} {pfet_01v8 550 pfet_01v8 7000 pfet_01v8_lvt 545 nfet_01v8 420} {
+    foreach {device w_nm} {pfet_01v8 545 pfet_01v8 550 pfet_01v8 1000 pfet_01v8 7000 pfet_01v8_lvt 545 nfet_01v8 420} {
         set spans [naptile::models::lengths $device $w_nm]
         set least [expr {round([lindex [naptile::kit::fact $device smallest] 1] * 1000)}]
         for {set l_nm $least} {$l_nm <= 20300} {incr l_nm 5} {
@@ -189,7 +206,7 @@ t::check "sizes: the limit that holds at every corner is taken in either order o
             t::expect {[naptile::models::longest nfet_01v8 420] == 18800} "$order: [naptile::models::longest nfet_01v8 420]"
         }
         set naptile::kit::corners tt
-        t::expect {[naptile::models::longest nfet_01v8 420] == 20200} "tt: [naptile::models::longest nfet_01v8 420]"
+        t::expect {[naptile::models::longest nfet_01v8 420] == 20195} "tt: [naptile::models::longest nfet_01v8 420]"
     } finally {
         set naptile::kit::corners $corners
     }
@@ -231,6 +248,8 @@ foreach {name root pattern} {
         tests/cases/models_no_bins "*sky130_fd_pr__nfet_01v8 has no model bins (nshort_model.N cards with lmin, lmax, wmin and wmax) at corner tt*"
     "a card without lmax"
         tests/cases/models_no_lmax "*card nshort_model.1 of sky130_fd_pr__nfet_01v8 at corner tt has no lmax*"
+    "a card whose lmax is a parameter"
+        tests/cases/models_parameter_lmax "*card nshort_model.1 of sky130_fd_pr__nfet_01v8 at corner tt gives lmax as 'top_l', not as a number that ngspice's binning reads*"
     "a library without the ss corner"
         tests/cases/models_no_corner "*models_no_corner/sky130A/libs.tech/combined/sky130.lib.spice has no section ss*"
 } {
@@ -250,10 +269,12 @@ t::check "sizes: the library without the ss corner serves a reader that asks for
     }
 }
 
-# runs one kit device in ngspice by itself; returns the log
+# runs one kit device in ngspice by itself, with the start-up setting of
+# sign-off; returns the log
 proc t::simulate {device w l corner} {
     global env
     set folder [t::tempdir]
+    t::spiceinit $folder
     set path [file join $folder device.sp]
     set channel [open $path w]
     puts $channel [join [list "* $device W=$w L=$l at $corner" \
@@ -262,7 +283,7 @@ proc t::simulate {device w l corner} {
         "Vd d 0 0.9" "Vg g 0 0.9" \
         ".control" "set num_threads=1" "op" "print i(Vd)" ".endc" ".end"] \n]
     close $channel
-    # ngspice writes its BSIM4 check log into the folder it runs in
+    # ngspice reads .spiceinit and writes its BSIM4 check log in the folder it runs in
     set here [pwd]
     cd $folder
     catch {exec ngspice -b $path 2>@1} log
@@ -272,8 +293,10 @@ proc t::simulate {device w l corner} {
 
 t::check "sizes: ngspice simulates nfet_01v8 at the reader's limit and finds no bin 5 nm past it" {
     set most [naptile::sizes::um [naptile::models::longest nfet_01v8 4000]]
-    set log [t::simulate nfet_01v8 4.0 $most tt]
-    t::expect {[regexp -line {^i\(vd\) = } $log]} "L $most um: [string range $log end-400 end]"
+    foreach corner $naptile::kit::corners {
+        set log [t::simulate nfet_01v8 4.0 $most $corner]
+        t::expect {[regexp -line {^i\(vd\) = } $log]} "L $most um at $corner: [string range $log end-400 end]"
+    }
     set past [naptile::sizes::um [expr {[naptile::models::longest nfet_01v8 4000] + 5}]]
     set log [t::simulate nfet_01v8 4.0 $past tt]
     t::expect {[string match "*could not find a valid modelname*" $log] && ![regexp -line {^i\(vd\) = } $log]} \

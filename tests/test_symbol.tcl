@@ -176,6 +176,7 @@ t::check "symbol: a netlisted mirror_n1to4 copies 4 x 20 nA in ngspice" {
     set deck [file join $folder mirror_symbol_op.spice]
     naptile::schematic::write $deck [join $lines \n]\n
 
+    t::spiceinit $folder
     set here [pwd]
     cd $folder
     set failed [catch {exec env HOME=[file join $folder home] ngspice -b $deck 2>@1} log]
