@@ -1,9 +1,9 @@
-#!/usr/bin/env bash
+#!/bin/sh
 # sh runs/model_limits.sh: runs single MOS devices in ngspice under
 # ngbehavior=hsa, as sign-off runs them, on the edges of their bins, then at
 # the limits that the size reader gives, at every process corner, and 5 nm
 # past each limit at the corner that sets it
-set -euo pipefail
+set -eu
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 work=build/runs/model_limits
@@ -39,11 +39,11 @@ DECK
     log=$(cd "$folder" && ngspice -b "$deck" 2>&1 || true)
     printf '%s W=%s L=%s %s %s: ' "$device" "$w" "$l" "$corner" "$mode"
     local card
-    card=$(grep -m1 -oE 'x1:[a-z_]+\.[0-9]+' <<< "$log" | cut -d: -f2 || true)
-    if grep -q '^i(vd) = ' <<< "$log"; then
+    card=$(printf '%s\n' "$log" | grep -m1 -oE 'x1:[a-z_]+\.[0-9]+' | cut -d: -f2 || true)
+    if printf '%s\n' "$log" | grep -q '^i(vd) = '; then
         echo "simulates with $card"
     else
-        echo "stops${card:+ with $card}: $(grep -m1 -E 'could not find a valid modelname|Fatal:' <<< "$log" || echo 'no result')"
+        echo "stops${card:+ with $card}: $(printf '%s\n' "$log" | grep -m1 -E 'could not find a valid modelname|Fatal:' || echo 'no result')"
     fi
 }
 
