@@ -51,29 +51,31 @@ The common-centroid placement is computed by `naptile::arrange`, which pairs eve
 
 ## Model limits
 
-The largest sizes of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are read by `naptile::models` from the model cards that the benches and sign-off load. These are the sections tt, ss, ff, sf and fs of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` with every file that they include, and a MOS row is accepted only if its W and L simulate at all five. The l column of a row is the L of each gate of a stack, so it is checked as it stands. The library is read once in a process. `PDK_ROOT` is taken from the environment and otherwise, inside Magic, from the variable that the magicrc sets, and `make` exports its own default. A missing `PDK_ROOT`, a model file that cannot be read, a missing section or device, a device without binned cards and a card without one of its four limits all stop the reader.
+The largest sizes of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are read by `naptile::models` from the model cards that the benches and sign-off load. These are the sections tt, ss, ff, sf and fs of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` with every file that they include, and a MOS row is accepted only if its W and L simulate at all five as sign-off runs ngspice. The l column of a row is the L of each gate of a stack, so it is checked as it stands. The library is read once in a process. `PDK_ROOT` is taken from the environment and otherwise, inside Magic, from the variable that the magicrc sets, and `make` exports its own default. A missing `PDK_ROOT`, a model file that cannot be read, a missing section or device, a device without binned cards and a card without one of its four limits, or with a limit that is not a plain number, all stop the reader.
 
-Each device is a subcircuit whose MOS line names a family of binned cards (`pshort_model.1` to `pshort_model.48` for pfet_01v8), each holding a range of L and W. ngspice 45 takes the last card of the file whose lmin, lmax, wmin and wmax hold the instance's L and W, where a size within 1 nm of a limit counts as held. Bins that abut therefore share their edge and leave no gap, and on an edge the card read later is used. The bins of all three devices end at L = 20.2 um and W = 1010 um, at every corner.
+Each device is a subcircuit whose MOS line names a family of binned cards (`pshort_model.1` to `pshort_model.48` for pfet_01v8), each holding a range of L and W. Sign-off starts ngspice 45 with `set ngbehavior=hsa`, as the kit's own ngspice start-up file does, and under hsa the card is chosen in two steps. When the device's subcircuit is expanded, ngspice keeps only the cards with lmin <= L < lmax and wmin <= W < wmax, where the W and L written on the instance line are multiplied by the models' scale of 1e-6 and compared with the card's limits in single precision. Of these it takes the last card of the file that holds the size within 1 nm. A size on the edge that two bins share is therefore held by the bin that starts there, and the outermost lmax (20.2 um) and wmax (1010 um) are held by none. The largest sizes on the 5 nm grid are L = 20.195 um and W = 1009.995 um for all three devices, at every corner. Rounding to single precision moves a size by a few pm at most, so on the grid only a size exactly on an edge is affected. The rule applies to sizes written as plain numbers, which is how the schematic netlists write them. ngspice started without hsa holds a size within 1 nm of either limit, takes the card read later on a shared edge and simulates L = 20.2 um, so a deck run without the kit's start-up file can pick a different card from sign-off.
 
-A size inside a bin can still stop ngspice. BSIM4 sizes each parameter of a card as P + PL/Leff + PW/Weff + PP/(Leff Weff) and stops the run on a pclm that is not positive, among other checks. The reader computes the parameters that depend on the size and that this check reads (pclm, drout, dsub, delta and u0) for the card that ngspice takes at each corner, with Leff and Weff moved by the corner's sw_polycd and sw_activecd. BSIM4 also checks vsat at the simulation temperature, which the reader does not follow. In the kit's cards pclm turns negative near some bin edges at ss or ff, so that the lengths covered depend on W.
+A size inside a bin can still stop ngspice. BSIM4 sizes each parameter of a card as P + PL/Leff + PW/Weff + PP/(Leff Weff) and stops the run on a pclm that is not positive, among other checks. The reader computes the parameters that depend on the size and that this check reads (pclm, drout, dsub, delta and u0) for the card that ngspice takes at each corner, with Leff and Weff moved by the corner's sw_polycd and sw_activecd. hsa leaves these values as they are. BSIM4 also checks vsat at the simulation temperature, which the reader does not follow. In the kit's cards pclm turns negative near some bin edges at ss or ff, so that the lengths covered depend on W. Sign-off's start-up file also sets `ng_nomodcheck`, under which ngspice skips these checks and runs such a size. The reader refuses it all the same, because BSIM4 takes a pclm that is not positive as a fault of the card.
 
 | device | W (um) | L covered (um) | ended by |
 |---|---|---|---|
 | nfet_01v8 | 0.42 | 0.15 to 18.8 | pclm at ss |
 | nfet_01v8 | 0.425 | 0.15 to 19.49 | pclm at ss |
-| nfet_01v8 | 0.43 to 1010 | 0.15 to 20.2 | lmax |
+| nfet_01v8 | 0.43 to 1009.995 | 0.15 to 20.195 | lmax |
 | pfet_01v8 | 0.42 to 0.505 | 0.15 to 19.965 at W = 0.42, rising to 20.045 at W = 0.505 | pclm at ss |
-| pfet_01v8 | 0.51 to 0.55 | 0.15 to 7.71 and 17.385 to 20.055 at W = 0.51, narrowing to 0.15 to 6.19 and 19.595 to 20.2 at W = 0.55 | pclm at ff around the gap, at ss or lmax above |
-| pfet_01v8 | 0.555 to 1 | 0.15 to 20.2 | lmax |
-| pfet_01v8 | 1.005 to 1.035 | 0.15 to 5.94 at W = 1.005, rising to 7.865 at W = 1.035 | pclm at ss |
-| pfet_01v8 | 1.04 to 6.97 | 0.15 to 20.2 | lmax |
-| pfet_01v8 | 6.975 to 7 | 0.15 to 8 at W = 6.975, falling to 7.97 at W = 7 | pclm at ff |
-| pfet_01v8 | 7.005 to 1010 | 0.15 to 20.2 | lmax |
-| pfet_01v8_lvt | 0.42 to 0.54 | 0.35 to 20.2 | lmax |
-| pfet_01v8_lvt | 0.545 and 0.55 | 0.35 to 0.89 and 0.35 to 0.81 | pclm at ff |
-| pfet_01v8_lvt | 0.555 to 1010 | 0.35 to 20.2 | lmax |
+| pfet_01v8 | 0.51 to 0.545 | 0.15 to 7.71 and 17.385 to 20.055 at W = 0.51, narrowing to 0.15 to 6.31 and 19.555 to 20.175 at W = 0.545 | pclm at ff around the gap, at ss above |
+| pfet_01v8 | 0.55 to 0.995 | 0.15 to 20.195 | lmax |
+| pfet_01v8 | 1 to 1.035 | 0.15 to 5.555 at W = 1, rising to 7.865 at W = 1.035 | pclm at ss |
+| pfet_01v8 | 1.04 to 6.97 | 0.15 to 20.195 | lmax |
+| pfet_01v8 | 6.975 to 6.995 | 0.15 to 7.995 at W = 6.975, falling to 7.98 at W = 6.995 | pclm at ff |
+| pfet_01v8 | 7 to 1009.995 | 0.15 to 20.195 | lmax |
+| pfet_01v8_lvt | 0.42 to 0.54 | 0.35 to 20.195 | lmax |
+| pfet_01v8_lvt | 0.545 | 0.35 to 0.89 | pclm at ff |
+| pfet_01v8_lvt | 0.55 to 1009.995 | 0.35 to 20.195 | lmax |
 
-The table sums up `tclsh scripts/model_limits.tcl` at commit aeada44, which steps W by 5 nm up to 10 um and by 1 um above, and `sh runs/model_limits.sh` at the same commit runs single devices in ngspice at eight of these limits. Each simulates at all five corners and stops 5 nm outside its limit at the corner that sets it (report "MOS model limits"). A row outside these lengths is refused with the limit in its message, for example `L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)`. A length in a gap is refused with the lengths that are covered at that W, and a W above 1010 um with that limit.
+The table sums up `tclsh scripts/model_limits.tcl` at commit 1a5d7c6, which steps W by 5 nm up to 10 um and by 1 um above, and `sh runs/model_limits.sh` at the same commit runs single devices in ngspice under hsa on bin edges and at ten of these limits. Each limit simulates at all five corners and stops 5 nm outside it at the corner that sets it (report "MOS model limits"). A row outside these lengths is refused with the limit in its message, for example `L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)`. A length in a gap is refused with the lengths that are covered at that W, and a W above 1009.995 um with that limit.
+
+`make test` runs its benches, its single devices and the netlisted symbol in folders of their own, each with a `.spiceinit` that holds `set ngbehavior=hsa`, so that they bin sizes as sign-off does. It leaves `ng_nomodcheck` out, so that BSIM4's checks still stop a run.
 
 ## Layout
 
@@ -183,7 +185,7 @@ which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's 
 
 ## Size sweep
 
-`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes"). `sweep_n2to3_long`, shortened since to its present size, passed them again in the same two commands at commit 9d03e53, where sign-off ended `SIGNOFF PASS`.
+`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes"). `sweep_n2to3_long`, shortened twice since, passed them again at its present size in the same two commands at commit 1a5d7c6, where sign-off also simulated every row of the sweep's bench at every CI corner and ended `SIGNOFF PASS`.
 
 | cell | what it exercises |
 |---|---|
@@ -193,7 +195,7 @@ which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's 
 | `sweep_device_p_min` | pfet_01v8 at its smallest W/L = 0.42/0.15 um, one gate |
 | `sweep_plvt1to4_min` | pfet_01v8_lvt 1:4 mirror at its smallest W/L = 0.42/0.35 um |
 | `sweep_n1to8` | nfet_01v8 1:8 mirror, W/L = 2/1 um, stack of two |
-| `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/20.2 um, 12.085 um from the ring's contacts, the longest gate that the reader accepts for this row, set by the models (`make` at commit aeada44) |
+| `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/20.195 um, 12.085 um from the ring's contacts, the longest gate that the reader accepts for this row, set by the models as ngspice bins them under hsa (`make` at commit 1a5d7c6) |
 | `sweep_quad_n_odd` | nfet_01v8 quad of W/L = 1.005/0.505 um, stack of two |
 | `sweep_mim_min`, `sweep_mim_odd` | 2x2 MiM array of 1 x 1 um units, 3x1 array of 5.005 x 3.005 um units |
 | `sweep_res_min`, `sweep_res_wide` | one res_xhigh_po segment of 0.35 x 0.51 um, three of 1.41 x 5 um |

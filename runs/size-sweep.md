@@ -22,7 +22,7 @@ The sweep table `primitives/sweep.tbl` is built beside the reference table and s
 | `sweep_res_wide` | 3 segments | no diffusion | 142.32 |
 | `sweep_res_psdm` | 2 segments | no diffusion | 240.48 |
 
-`sweep_n2to3_long` was later shortened from L = 25.5 um to 20.2 um, because no model bin of nfet_01v8 reaches past 20.2 um and the longer row could not be simulated, so its figures above belong to the earlier size (report "MOS model limits").
+`sweep_n2to3_long` was later shortened from L = 25.5 um to 20.2 um, because no model bin of nfet_01v8 reaches past 20.2 um and the longer row could not be simulated, and then to 20.195 um, because ngspice under ngbehavior=hsa, as sign-off runs it, holds no size on the outermost lmax. Its figures above belong to the first size (report "MOS model limits").
 
 ## Random draws
 
