@@ -198,7 +198,7 @@ which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's 
 
 ## Size sweep
 
-`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no specification rows of their own. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes"). `sweep_n2to3_long`, shortened twice since, passed them again at its present size in the same two commands at commit 1a5d7c6, where sign-off also simulated every row of the sweep's bench at every CI corner and ended `SIGNOFF PASS`.
+`primitives/sweep.tbl` holds rows off the reference sizes, which `make` builds beside the reference cells and `signoff/primitives.toml` lists for drc, lvs, pex and lef. They have no rows of the specification, and the rows that the build writes for them (section "Tables of one's own") hold each mirror to its ratio and each quad to its offset. Each passed drc, lvs, pex, lef and the layout checks in `signoff run signoff/primitives.toml` and `make check-layout` at commit 3b478fa (report "Primitives at other sizes"). `sweep_n2to3_long`, shortened twice since, passed them again at its present size in the same two commands at commit 1a5d7c6, where sign-off also simulated every row of the sweep's bench at every CI corner and ended `SIGNOFF PASS`.
 
 | cell | what it exercises |
 |---|---|
