@@ -1,6 +1,7 @@
 # SIZES="primitives/sizes.tbl primitives/sweep.tbl" magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc primitives/build.tcl
 # builds every primitive of the size tables into build/, or into $BUILD; a
-# table of one's own names in $REFERENCE the tables whose cells it must not reuse
+# table of one's own may not reuse a cell of the tables in $REFERENCE (by
+# default the reference tables) and prefixes its leaf cells with its name
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root naptile]
@@ -12,8 +13,8 @@ drc off
 source [file join $root primitives plan.tcl]
 
 proc build {root tables reference build} {
-    lassign [tables $tables $reference] plan plans
-    if {[lsort [lmap table $tables {file normalize $table}]] ne [lsort [lmap table $reference {file normalize $table}]]} {
+    lassign [tables $tables $reference] plan plans own
+    if {$own} {
         set naptile::leaf_prefix [file rootname [file tail [lindex $tables 0]]]_
     }
 
@@ -53,8 +54,9 @@ proc build {root tables reference build} {
 }
 
 # magic would stay at its prompt after an error, so leave with a status
-set tables [expr {[info exists env(SIZES)] ? $env(SIZES) : [file join $root primitives sizes.tbl]}]
-set reference [expr {[info exists env(REFERENCE)] ? $env(REFERENCE) : {}}]
+set reference [expr {[info exists env(REFERENCE)] ? $env(REFERENCE)
+    : [list [file join $root primitives sizes.tbl] [file join $root primitives sweep.tbl]]}]
+set tables [expr {[info exists env(SIZES)] ? $env(SIZES) : $reference}]
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $root build]}]
 if {[catch {build $root $tables $reference $build} message]} {
     puts stderr "build: $message"

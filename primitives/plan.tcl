@@ -5,11 +5,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root naptile]
 package require naptile
 
-# the plan of every table and of each by its name; a table of one's own may
-# not reuse a cell name of the reference tables, and its name, which names
-# its folder and its leaf cells, is a cell name too
+# the plan of every table, the plan of each by its name, and whether the
+# tables are one's own; a table of one's own may not reuse a cell name of the
+# reference tables, and its name, which names its folder and prefixes its
+# leaf cells, is a cell name too
 proc tables {tables reference} {
     set ours [lmap table $tables {file normalize $table}]
+    set own [expr {[lsort $ours] ne [lsort [lmap table $reference {file normalize $table}]]}]
     set taken {}
     foreach path $reference {
         if {[file normalize $path] ni $ours} {
@@ -18,7 +20,7 @@ proc tables {tables reference} {
             }
         }
     }
-    if {[dict size $taken]} {
+    if {$own} {
         foreach path $tables {
             set name [file rootname [file tail $path]]
             if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
@@ -45,7 +47,7 @@ proc tables {tables reference} {
         }
         dict set plans $name $table
     }
-    return [list $plan $plans]
+    return [list $plan $plans $own]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
