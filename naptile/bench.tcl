@@ -64,34 +64,60 @@ proc naptile::bench::quad {cell row} {
     return [dict create circuit $lines dc $dc]
 }
 
-# drain current with gate and drain at half the supply from the source
+# drain current with gate and drain at half the supply from the source, and
+# the same of a stack of kit devices of the row's size beside it
 proc naptile::bench::device {cell row} {
-    set lines [list "* $cell: one unit, |VGS| = |VDS| = VDD / 2"]
-    if {[ptype $row]} {
-        lappend lines "Vd_$cell d_$cell 0 {vdd / 2}" "X$cell d_$cell half vdd vdd $cell"
-    } else {
-        lappend lines "Vd_$cell d_$cell 0 {vdd / 2}" "X$cell d_$cell half 0 0 $cell"
-    }
-    set op [list "let ${cell}_id_ua = abs(i(vd_$cell)) * 1e6" "print ${cell}_id_ua"]
+    set lines [list "* $cell: one unit against a kit stack, |VGS| = |VDS| = VDD / 2" \
+        "Vd_$cell d_$cell 0 {vdd / 2}" "Vk_$cell k_$cell 0 {vdd / 2}"]
+    set rail [expr {[ptype $row] ? "vdd" : "0"}]
+    lappend lines "X$cell d_$cell half $rail $rail $cell" \
+        {*}[naptile::schematic::stack k_$cell k_$cell half $rail $rail [dict get $row device] \
+            [dict get $row w] [dict get $row l] [dict get $row stack]]
+    set op [list "let ${cell}_id_ua = abs(i(vd_$cell)) * 1e6" \
+        "let ${cell}_kit_ua = abs(i(vk_$cell)) * 1e6" \
+        "let ${cell}_id_err_pct = abs(${cell}_id_ua / ${cell}_kit_ua - 1) * 100" \
+        "print ${cell}_id_ua" "print ${cell}_id_err_pct"]
     return [dict create circuit $lines op $op]
 }
 
-# plate to plate, with BOT held by a source that carries only that current
+proc naptile::bench::active {row} {
+    lassign [dict get $row array] across up
+    return [expr {$across * $up}]
+}
+
+# plate to plate, with BOT held by a source that carries only that current,
+# against one kit unit of the same plate
 proc naptile::bench::mim {cell row} {
-    set lines [list "* $cell: [dict get $row ratio] MiM array, plate to plate" \
+    set lines [list "* $cell: [dict get $row ratio] MiM array against one kit unit, plate to plate" \
         "Vtop_$cell top_$cell 0 dc {vdd} ac 1" \
         "Vbot_$cell bot_$cell 0 0" \
-        "X$cell top_$cell bot_$cell $cell"]
-    set ac [list "let ${cell}_c_pf = imag(i(vbot_$cell)) / omega * 1e12" "print ${cell}_c_pf"]
+        "X$cell top_$cell bot_$cell $cell" \
+        "Vutop_$cell utop_$cell 0 dc {vdd} ac 1" \
+        "Vubot_$cell ubot_$cell 0 0" \
+        "Xu_$cell utop_$cell ubot_$cell [naptile::schematic::model [dict get $row device]] W=[dict get $row w] L=[dict get $row l]"]
+    set ac [list "let ${cell}_c_pf = imag(i(vbot_$cell)) / omega * 1e12" \
+        "let ${cell}_unit_pf = imag(i(vubot_$cell)) / omega * 1e12" \
+        "let ${cell}_units = ${cell}_c_pf / ${cell}_unit_pf" \
+        "let ${cell}_wiring_pct = (${cell}_units / [active $row] - 1) * 100" \
+        "print ${cell}_c_pf" "print ${cell}_units" "print ${cell}_wiring_pct"]
     return [dict create circuit $lines ac $ac]
 }
 
+# 0.1 V across the string, and 0.1 V over the count of segments across one
+# kit segment at the same head voltage
 proc naptile::bench::res {cell row} {
-    set lines [list "* $cell: 0.1 V from R0 to R1, SUB at ground" \
+    set segments [dict get $row stack]
+    set lines [list "* $cell: 0.1 V from R0 to R1 against one kit segment, SUB at ground" \
         "Vr0_$cell r0_$cell 0 0.9" \
         "Vr1_$cell r1_$cell 0 0.8" \
-        "X$cell r0_$cell r1_$cell 0 $cell"]
-    set op [list "let ${cell}_r_kohm = 0.1 / i(vr1_$cell) / 1000" "print ${cell}_r_kohm"]
+        "X$cell r0_$cell r1_$cell 0 $cell" \
+        "Vs0_$cell s0_$cell 0 0.9" \
+        "Vs1_$cell s1_$cell 0 [expr {0.9 - 0.1 / $segments}]" \
+        "Xs_$cell s0_$cell s1_$cell 0 [naptile::schematic::res_model $row] L=[dict get $row l]"]
+    set op [list "let ${cell}_r_kohm = 0.1 / i(vr1_$cell) / 1000" \
+        "let ${cell}_segment_kohm = [expr {0.1 / $segments}] / i(vs1_$cell) / 1000" \
+        "let ${cell}_segments = ${cell}_r_kohm / ${cell}_segment_kohm" \
+        "print ${cell}_r_kohm" "print ${cell}_segments"]
     return [dict create circuit $lines op $op]
 }
 
@@ -147,9 +173,12 @@ proc naptile::bench::spec {name figure args} {
     return [join $lines \n]
 }
 
-# sign-off rows of a table: each mirror held to its own ratio and each quad to
-# the reference quad's offset, with the spread over samples and the values of
-# devices, arrays and resistors printed for the datasheet
+# sign-off rows of a table: each mirror held to its own ratio, each quad to
+# the reference quad's offset, each device to a kit stack of its size, each
+# resistor to its count of kit segments and each array to at least its count
+# of kit units, within half of one, with the spread over samples and the
+# values printed for the datasheet; an array's wiring only adds to it, and at
+# small units adds most of a unit, so an array has no upper bound
 proc naptile::bench::rows {name deck plan} {
     variable samples
     set printed {}
@@ -171,13 +200,24 @@ proc naptile::bench::rows {name deck plan} {
                     samples $samples statistic {"sigma"} stretch true]
             }
             device {
+                lappend printed ${cell}_id_err_pct
+                lappend rows [spec ${cell}_stack $name.${cell}_id_err_pct max 0.5 unit {"%"} \
+                    about [quote "abs(ID / ID of a stack of [dict get $row stack] kit devices of W/L [dict get $row w]/[dict get $row l] um - 1)"]]
                 lappend rows [spec ${cell}_current $name.${cell}_id_ua unit {"uA"} stretch true \
                     about [quote "drain current at |VGS| = |VDS| = VDD / 2"]]
             }
             mim {
+                set units [active $row]
+                lappend rows [spec ${cell}_units $name.${cell}_units min [expr {$units - 0.5}] unit {"units"} \
+                    about [quote "C between the plates over C of one kit unit, at least $units less half a unit"]]
                 lappend rows [spec ${cell}_capacitance $name.${cell}_c_pf unit {"pF"} stretch true]
+                lappend rows [spec ${cell}_wiring $name.${cell}_wiring_pct unit {"%"} stretch true \
+                    about [quote "C above $units kit units, which the wiring adds"]]
             }
             res {
+                set segments [dict get $row stack]
+                lappend rows [spec ${cell}_segments $name.${cell}_segments min [expr {$segments - 0.5}] max [expr {$segments + 0.5}] \
+                    unit {"segments"} about [quote "R over R of one kit segment, $segments within half a segment"]]
                 lappend rows [spec ${cell}_resistance $name.${cell}_r_kohm unit {"kohm"} stretch true \
                     about [quote "R0 at 0.9 V, R1 at 0.8 V, SUB at ground"]]
             }

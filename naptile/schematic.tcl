@@ -89,10 +89,14 @@ proc naptile::schematic::mim {cell row} {
 
 # res_xhigh_po segments in series from R0 to R1 over the substrate SUB, in the
 # order of the layout row, with a dummy segment at each end wholly on SUB
+proc naptile::schematic::res_model {row} {
+    return [format "%s_%dp%02d" [model [dict get $row device]] \
+        [expr {int([dict get $row w])}] [expr {round(fmod([dict get $row w], 1.0) * 100)}]]
+}
+
 proc naptile::schematic::res {cell row} {
     set segments [dict get $row stack]
-    set model [format "%s_%dp%02d" [model [dict get $row device]] \
-        [expr {int([dict get $row w])}] [expr {round(fmod([dict get $row w], 1.0) * 100)}]]
+    set model [res_model $row]
     set lines [list "* $cell: $segments res_xhigh_po segments in series between two dummies" [header $cell $row]]
     set below R0
     for {set s 0} {$s <= $segments + 1} {incr s} {

@@ -123,13 +123,16 @@ t::check "tables: the generated bench simulates every cell of the reference tabl
                 t::expect {[dict get $values ${cell}_vos_mv] < 0.2} "$cell: [dict get $values ${cell}_vos_mv] mV"
             }
             device {
-                t::expect {[dict get $values ${cell}_id_ua] > 0} "$cell: no current"
+                t::expect {[dict get $values ${cell}_id_ua] > 0 && [dict get $values ${cell}_id_err_pct] < 1e-6} \
+                    "$cell: [dict get $values ${cell}_id_ua] uA, [dict get $values ${cell}_id_err_pct] % from the kit stack"
             }
             mim {
-                t::expect {[dict exists $values ${cell}_c_pf]} "$cell: no capacitance"
+                set units [naptile::bench::active $row]
+                t::expect {abs([dict get $values ${cell}_units] - $units) < 1e-6} "$cell: [dict get $values ${cell}_units] units"
             }
             res {
-                t::expect {[dict exists $values ${cell}_r_kohm]} "$cell: no resistance"
+                t::expect {abs([dict get $values ${cell}_segments] - [dict get $row stack]) < 1e-3} \
+                    "$cell: [dict get $values ${cell}_segments] segments"
             }
         }
     }
@@ -167,8 +170,16 @@ t::check "tables: each mirror and quad of a table has its sign-off row" {
             quad {
                 set row "\[\[spec\]\]\nname = \"${cell}_offset\"\nfigure = \"sizes.${cell}_vos_mv\"\nmax = 0.2\n"
             }
-            default {
-                continue
+            device {
+                set row "\[\[spec\]\]\nname = \"${cell}_stack\"\nfigure = \"sizes.${cell}_id_err_pct\"\nmax = 0.5\n"
+            }
+            mim {
+                set units [naptile::bench::active $row]
+                set row "\[\[spec\]\]\nname = \"${cell}_units\"\nfigure = \"sizes.${cell}_units\"\nmin = [expr {$units - 0.5}]\n"
+            }
+            res {
+                set segments [dict get $row stack]
+                set row "\[\[spec\]\]\nname = \"${cell}_segments\"\nfigure = \"sizes.${cell}_segments\"\nmin = [expr {$segments - 0.5}]\nmax = [expr {$segments + 0.5}]\n"
             }
         }
         t::expect {[string first $row $text] >= 0} "no row of $cell"
@@ -183,4 +194,36 @@ t::check "tables: a table's name must be a lower-case identifier" {
     lassign [t::make SIZES=$table] status output
     t::expect {$status != 0 && [string match "*its name 'My-cells' is not a lower-case identifier*" $output]} "make: $output"
     t::expect {![file exists build/My-cells]} "build/My-cells was written"
+}
+
+# the table's bench around netlists with one active MiM unit tied to BOT and
+# one resistor segment shorted, both past their rows
+t::check "tables: a lost MiM unit and a shorted resistor segment fall outside their rows" {
+    global env
+    set plan [dict filter $t::plan key mim_4x4 res_xhigh]
+    set folder [t::tempdir]
+    t::spiceinit $folder
+    set lines [list "* broken cells" ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".param vdd=1.8"]
+    foreach {cell from to} {mim_4x4 "XC1_1 TOP BOT" "XC1_1 BOT BOT" res_xhigh "XR1 R0 n1 SUB" "Vshort R0 n1 0\nXR1 R0 n1 SUB"} {
+        set channel [open build/spice/$cell.spice r]
+        set text [read $channel]
+        close $channel
+        t::expect {[string first $from $text] >= 0} "$cell: no '$from'"
+        lappend lines [string map [list $from $to] $text]
+    }
+    lappend lines [naptile::bench::deck broken $plan]
+    set channel [open [file join $folder broken.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b broken.sp 2>@1} log]
+    cd $here
+    t::expect {!$failed} "ngspice: [string range $log end-400 end]"
+    t::expect {[regexp -line {^mim_4x4_units = (\S+)$} $log -> units] && abs($units - 15) < 1e-6} "mim_4x4: [regexp -inline -line {^mim_4x4_units.*$} $log]"
+    t::expect {[regexp -line {^res_xhigh_segments = (\S+)$} $log -> segments] && abs($segments - 3) < 1e-3} "res_xhigh: [regexp -inline -line {^res_xhigh_segments.*$} $log]"
+
+    set rows [naptile::bench::rows sizes build/bench/sizes.sp $plan]
+    t::expect {[regexp {name = "mim_4x4_units"\nfigure = "[^"]+"\nmin = (\S+)} $rows -> least] && $units < $least} "mim_4x4: $units units against $rows"
+    t::expect {[regexp {name = "res_xhigh_segments"\nfigure = "[^"]+"\nmin = (\S+)} $rows -> least] && $segments < $least} "res_xhigh: $segments segments against $rows"
 }
