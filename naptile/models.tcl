@@ -499,7 +499,7 @@ proc naptile::models::fault {device w l} {
         }
         set stop [stops $bin [lindex $l_size 1] [lindex $w_size 1]]
         if {$stop ne ""} {
-            set reason "at $corner, bin [dict get $bin name] gives $stop, on which ngspice stops"
+            set reason "at $corner, bin [dict get $bin name] gives $stop, which the parameter check of BSIM4 refuses"
             break
         }
     }

@@ -142,7 +142,7 @@ foreach {name row pattern} {
         "*L 5.56 um of pfet_01v8 at W 1.0 um is above 5.555 um, the largest that its models cover (at ss, bin pshort_model.26 gives pclm*"
     "pfet_01v8 at W 0.42 um"
         "m mirror pfet_01v8 0.42 19.965 1 1:1 1 20n"
-        "*L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)*"
+        "*L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, which the parameter check of BSIM4 refuses)*"
     "nfet_01v8 at W 0.42 um"
         "m device nfet_01v8 0.42 18.8 1 - 1 20n"
         "*L 18.805 um of nfet_01v8 at W 0.42 um is above 18.8 um, the largest that its models cover (at ss, bin nshort_model.41 gives pclm*"

@@ -73,7 +73,7 @@ A size inside a bin can still stop ngspice. BSIM4 sizes each parameter of a card
 | pfet_01v8_lvt | 0.545 | 0.35 to 0.89 | pclm at ff |
 | pfet_01v8_lvt | 0.55 to 1009.995 | 0.35 to 20.195 | lmax |
 
-The table sums up `tclsh scripts/model_limits.tcl` at commit 1a5d7c6, which steps W by 5 nm up to 10 um and by 1 um above, and `sh runs/model_limits.sh` at the same commit runs single devices in ngspice under hsa on bin edges and at ten of these limits. Each limit simulates at all five corners and stops 5 nm outside it at the corner that sets it (report "MOS model limits"). A row outside these lengths is refused with the limit in its message, for example `L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, on which ngspice stops)`. A length in a gap is refused with the lengths that are covered at that W, and a W above 1009.995 um with that limit.
+The table sums up `tclsh scripts/model_limits.tcl` at commit 1a5d7c6, which steps W by 5 nm up to 10 um and by 1 um above, and `sh runs/model_limits.sh` at the same commit runs single devices in ngspice under hsa on bin edges and at ten of these limits. Each limit simulates at all five corners and stops 5 nm outside it at the corner that sets it (report "MOS model limits"). A row outside these lengths is refused with the limit in its message, for example `L 19.97 um of pfet_01v8 at W 0.42 um is above 19.965 um, the largest that its models cover (at ss, bin pshort_model.41 gives pclm -9.25e-05, which the parameter check of BSIM4 refuses)`. A length in a gap is refused with the lengths that are covered at that W, and a W above 1009.995 um with that limit.
 
 `make test` runs its benches, its single devices and the netlisted symbol in folders of their own, each with a `.spiceinit` that holds `set ngbehavior=hsa`, so that they bin sizes as sign-off does. It leaves `ng_nomodcheck` out, so that BSIM4's checks still stop a run.
 
@@ -194,7 +194,7 @@ The table is signed off, once it is built, with
 
     signoff run signoff/table.toml -D table=name
 
-which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
+which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The example table's figures and a trial of this section on a clean clone are in the report "Tables of one's own". The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
 
 ## Size sweep
 
