@@ -18,9 +18,9 @@ proc naptile::views {plan views} {
         file mkdir [dict get $views $view]
     }
 
-    schematics $plan [dict get $views spice]
     dict for {cell row} $plan {
         set netlist [schematic::[dict get $row kind] $cell $row]
+        schematic::write [file join [dict get $views spice] $cell.spice] $netlist
         schematic::write [file join [dict get $views xschem] $cell.sym] [symbol::text $cell $row $netlist]
     }
 
