@@ -1,9 +1,10 @@
-* loop bench: loop gain of the integrator by Tian's method, DC servo, states 0 to 3
+* loop bench: loop gains of the integrator and of the input buffer by Tian's method, DC servo, states 0 to 3
 
-.param vagnd=0.8 ibias=20n state=0 cdl=100p rct=1meg rs=275
+.param vagnd=0.8 vwe=0.5 ibias=20n state=0 cdl=100p rct=1meg rs=275
 .param level={state == 1 ? -0.4 : state == 3 ? 0.4 : 0}
 .param reset={state == 0 ? vdd : 0}
-.param steer={state == 0 ? 0 : 1}
+.param to_n={state == 0 ? 1e15 : 1}
+.param to_dump={state == 0 ? 1 : 1e15}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -20,51 +21,53 @@ Xcf n vint mim_4x4
 Vreset rst 0 {reset}
 Xreset vint rst n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
-* stand-in for the input buffer: its output current into n during t1, with the capacitance
-* of the common-gate drain, the IB twin and their steering switches (estimate)
-Iin 0 n dc 0
-Cbuffer n 0 200f
+* input buffer: its outputs go to n during t1 (states 1 to 3) and to the dump node at VAGND
+* in reset; 50 fF on n stands in for the steering switches, which are not built yet
+Ibias_buffer bias_buffer 0 {ibias}
+Xbuf in sense we bout btwin bias_buffer vdd vss inbuf
+Rout_n bout n {to_n}
+Rtwin_n btwin n {to_n}
+Rout_dump bout agnd {to_dump}
+Rtwin_dump btwin agnd {to_dump}
+Cswitches n 0 50f
+
 * stand-in for the comparator input on vint
 Ccomparator vint 0 20f
 
 * servo: at DC n = vint - level, so vint sits at VAGND + level
 Vlevel vint servo {level}
 Lservo servo n 1e17
-Vsteer steer 0 {steer}
 Vtarget target 0 {vagnd + level}
 
-* electrode on its own: it reaches n only through the input buffer, which is not built yet
-Vwe we 0 0.5
-Rs we electrode {rs}
-Cdl electrode 0 {cdl}
-Rct electrode 0 {rct}
+* electrode: Randles model from IN to the solution at VWE, the electrode current into IN
+Vwe we 0 {vwe}
+Rs in electrode {rs}
+Cdl electrode we {cdl}
+Rct electrode we {rct}
+Iin 0 in dc 0
 
-* at ff_hot in state 1 the default 100 direct iterations ran out and the gmin stepping that
-* followed drove the body of the compensation resistor out of range (an ngspice error, though
-* a true gmin step then converged); with 1000 the direct iteration converges at every corner
-.option itl1=1000
+* input loop broken between IN and the buffer amplifier's input SENSE
+Vsense in sense dc 0 ac 0
+Isense 0 sense dc 0 ac 0
+
 
 .control
 set num_threads=1
 set wr_singlescale
-op
-let steered = v(steer)
-set steered = $&steered
 set k = 0
 foreach current -50n 0 50n
-  let value = $current * $steered
-  alter @iin[dc] = $&value
+  alter iin dc = $current
   op
   let vint_error_mv = (v(vint) - v(target)) * 1000
-  let iin_na = $current * $steered * 1e9
-  print iin_na
+  let in_error_mv = (v(in) - v(we)) * 1000
+  print in_error_mv
   print vint_error_mv
   if abs(vint_error_mv) > 10
     echo "vint is off its level by more than 10 mV"
     quit 1
   end
 
-  * voltage injection, then current injection
+  * integrator loop: voltage injection, then current injection
   alter vi acmag = 1
   alter ii acmag = 0
   ac dec 20 0.01 100meg
@@ -76,6 +79,21 @@ foreach current -50n 0 50n
   let ti = -i(vi) / (1 + i(vi))
   let t = (tv * ti - 1) / (tv + ti + 2)
   wrdata loop_$k t
+  alter ii acmag = 0
+
+  * input loop, the same way; it crosses near 10 MHz with Rs = 10 kohm
+  alter vsense acmag = 1
+  alter isense acmag = 0
+  ac dec 20 0.01 1g
+  set voltage = $curplot
+  alter vsense acmag = 0
+  alter isense acmag = 1
+  ac dec 20 0.01 1g
+  let tv = -{$voltage}.v(in) / {$voltage}.v(sense)
+  let ti = -i(vsense) / (1 + i(vsense))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  wrdata loop_in_$k t
+  alter isense acmag = 0
   let next = $k + 1
   set k = $&next
 end

@@ -1,5 +1,5 @@
 namespace eval margin {
-    variable usage "usage: tclsh checks/margin.tcl FILE..."
+    variable usage "usage: tclsh checks/margin.tcl FILE... ?-as NAME FILE...?..."
 }
 
 # relative names are read from SIGNOFF_DIR when it is set
@@ -139,16 +139,59 @@ proc margin::smallest {names} {
     return [list $deg $hz $count]
 }
 
+# the files before any -as are printed as pm_deg, pm_hz and crossings, and each group after
+# -as NAME as NAME_deg, NAME_hz and NAME_crossings
+proc margin::groups {words} {
+    variable usage
+    set groups {}
+    set name ""
+    set files {}
+    set index 0
+    while {$index < [llength $words]} {
+        set word [lindex $words $index]
+        if {$word eq "-as"} {
+            if {$index > 0 || [llength $files]} {
+                lappend groups $name $files
+            }
+            set name [lindex $words [incr index]]
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                error "-as takes a lower-case name, not '$name'; $usage"
+            }
+            if {$name in [dict keys $groups] || $name eq "pm"} {
+                error "the name '$name' is given twice"
+            }
+            set files {}
+        } else {
+            lappend files $word
+        }
+        incr index
+    }
+    lappend groups $name $files
+    dict for {group members} $groups {
+        if {![llength $members]} {
+            error $usage
+        }
+    }
+    return $groups
+}
+
 # figures are printed in full, so that no rounding carries a margin across its limit
-proc margin::main {names} {
-    if {[catch {smallest $names} result]} {
+proc margin::main {words} {
+    if {[catch {
+        set lines {}
+        dict for {name files} [groups $words] {
+            lassign [smallest $files] deg hz count
+            if {$name eq ""} {
+                lappend lines "pm_deg = $deg" "pm_hz = $hz" "crossings = $count"
+            } else {
+                lappend lines "${name}_deg = $deg" "${name}_hz = $hz" "${name}_crossings = $count"
+            }
+        }
+    } result]} {
         puts stderr $result
         exit 1
     }
-    lassign $result deg hz count
-    puts "pm_deg = $deg"
-    puts "pm_hz = $hz"
-    puts "crossings = $count"
+    puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
