@@ -127,3 +127,35 @@ proc t::margin {files {environment {}}} {
     }
     return $figures
 }
+
+# runs a post script of checks/ without SIGNOFF_DIR unless the environment sets it; returns
+# the figures as a dict, or an error with the script's output when it fails or lacks a name
+proc t::post {script arguments names {environment {}}} {
+    if {[catch {exec env -u SIGNOFF_DIR {*}$environment [info nameofexecutable] checks/$script {*}$arguments 2>@1} output]} {
+        error "$script failed: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+            error "unparsed line '$line'"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no $name in '$output'"
+        }
+    }
+    return $figures
+}
+
+# writes rows of two numbers as ngspice's wrdata does, one vector without a header
+proc t::wrdata {name rows} {
+    set path [file join [t::tempdir] $name]
+    set out [open $path w]
+    foreach {x y} $rows {
+        puts $out [format " % .17e % .17e " $x $y]
+    }
+    close $out
+    return $path
+}

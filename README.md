@@ -271,6 +271,18 @@ A downward crossing lies between two rows where |T| passes from at least 1 to be
 
 The script fails, naming the file and where there is one the line, on no file given, a missing file, a row that is not three finite numbers, a frequency that is not positive or does not rise, and a file of fewer than two rows. It also fails on a downward crossing whose margin is above 180 degrees, a phase that leads at the crossing, because that is what a loop gain of the wrong sign (a probe put in backwards) and a phase that turns by more than 180 degrees between two rows (a sharp resonance, which the unwrapping takes the short way round) both give; neither can then be read. A first row on the negative real axis is taken at -180 degrees, a lag, so that a loop of two integrators reads its margin. The tests hold the margin of two-pole loops sampled at 20 points a decade to within 0.05 degrees of the exact value. A loop whose true phase at the first row lies beyond -180 degrees is still read 360 degrees off, and then refused only if that puts its margin above 180.
 
+## INL share
+
+`tclsh checks/inl_share.tcl FILE` reads a DC sweep of the input buffer written by ngspice's `wrdata` without a header, as rows of electrode current x (A) and delivered current y (LSB). The endpoint line runs through the first and the last row. The script prints `inl_share_lsb`, the largest |y - line(x)| over every row, and `inl_share_at`, the x of that row. Of rows that tie, the first is taken. A relative name is read from `SIGNOFF_DIR` when it is set, and the figures are printed in full.
+
+The script fails on no file or more than one. It fails, naming the file and where there is one the line, on a missing file, a row that is not two finite numbers, an x that does not rise, a file of fewer than three rows and an endpoint span that is not finite. It also fails when both ends deliver the same current, because a flat output lies on its own endpoint line and would read no INL at all.
+
+## Settling
+
+`tclsh checks/settling.tcl FILE START END ?FILE START END ...?` reads transients written by ngspice's `wrdata` without a header, as rows of time t (s) and error current e, already divided by the charge of one LSB (LSB/s). For each triple, e is integrated over the window from START to END (s) by the trapezoid rule, and its values at the two edges are interpolated linearly between samples. The script prints `frame_N_lsb`, the signed integral of the N-th triple counted from 1, and `settling_lsb`, the largest magnitude over every triple. A relative name is read from `SIGNOFF_DIR` when it is set, and the figures are printed in full.
+
+Every argument is checked before a file is read. The script fails on no arguments or a count that is not a multiple of three, a START or END that is not a finite number, and a START that is not below its END, naming the arguments. It fails, naming the file and where there is one the line, on a missing file, a row that is not two finite numbers, a time that does not rise, a file of fewer than two rows, a window that does not lie inside the file's time range and an integral that is not finite.
+
 ## Files
 
 | path | content |
@@ -278,7 +290,7 @@ The script fails, naming the file and where there is one the line, on no file gi
 | `naptile/` | the Tcl package: kit table, model limits, port lists, size table reader, arrangement, schematic, symbol and bench writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep, the Magic build script and `plan.tcl`, which reads the tables for `make` before Magic starts |
 | `scripts/` | random size-table draw, table of the MOS model limits, design-point study and its inputs |
-| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, and the phase margin of loop-gain files (`checks/margin.tcl`) |
+| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, the phase margin of loop-gain files (`checks/margin.tcl`), and the input buffer's INL share (`checks/inl_share.tcl`) and frame settling (`checks/settling.tcl`) |
 | `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
