@@ -4,7 +4,7 @@
 proc t::crossover_case {} {
     variable crossover_case
     if {![info exists crossover_case]} {
-        set values [t::bench tests/cases/opamp_crossover.sp blocks/opamp/opamp.spice]
+        set values [t::bench tests/cases/opamp_crossover.sp {blocks/opamp/opamp.spice blocks/inbuf/strings.spice blocks/inbuf/inbuf.spice}]
         set crossover_case [list $values [t::margin [list [file join $t::folder loop_t]]]]
     }
     return $crossover_case
@@ -35,13 +35,13 @@ t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
     set channel [open benches/loop.sp r]
     set text [read $channel]
     close $channel
-    set count [regsub {\.param vagnd=0\.8 ibias=20n state=0 } $text {.param vagnd=0.8 ibias=20n state=2 } text]
+    set count [regsub {\.param vagnd=0\.8 vwe=0\.5 ibias=20n state=0 } $text {.param vagnd=0.8 vwe=0.5 ibias=20n state=2 } text]
     t::expect {$count == 1} "the parameter line of benches/loop.sp was not found"
     set deck [file join [t::tempdir] loop_state2.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    t::bench $deck blocks/opamp/opamp.spice
+    t::bench $deck {blocks/opamp/opamp.spice blocks/inbuf/strings.spice blocks/inbuf/inbuf.spice}
     # loop_1 is the run at no input current
     set bench [dict get [t::margin [list [file join $t::folder loop_1]]] pm_hz]
     t::expect {abs($bench / $case - 1) < 0.01} "bench $bench Hz, case $case Hz"

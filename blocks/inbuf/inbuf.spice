@@ -54,7 +54,7 @@ Xcascl X VC FL VSS device_n_cascode
 Xcascr GATE VC FR VSS device_n_cascode
 Xtop X GATE VDD mirror_plvt_top
 
-* the output pole: about 5 fF of gate on GATE puts it where the loop holds its margin both
+* the output pole: about 2 fF of gate on GATE puts it where the loop holds its margin both
 * with Rs = 275 ohm at Cdl = 100 pF and with Rs = 10 kohm, whose loop crosses near 10 MHz
 Xcap VSS GATE VSS VSS device_n_cap
 

@@ -9,14 +9,22 @@ Vss vss 0 0
 Vagnd agnd 0 {vagnd}
 Ibias ibias 0 {ibias}
 
-* the loop of benches/loop.sp at state 2 (integrating, VINT at VAGND) with no input current:
-* broken at the amplifier output by Tian's probe
+* the loop of benches/loop.sp at state 2 (integrating, VINT at VAGND) with no input current,
+* the input buffer's outputs on N: broken at the amplifier output by Tian's probe
 Xdut n agnd out ibias vdd vss opamp
 Vi out vint dc 0 ac 0
 Ii 0 vint dc 0 ac 0
 Xcf n vint mim_4x4
 Xreset vint vss n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Cbuffer n 0 200f
+Ibias_buffer bias_buffer 0 {ibias}
+Xbuf in in we bout btwin bias_buffer vdd vss inbuf
+Rout_n bout n 1
+Rtwin_n btwin n 1
+Cswitches n 0 50f
+Vwe we 0 0.5
+Rs in electrode 275
+Cdl electrode we 100p
+Rct electrode we 1meg
 Ccomparator vint 0 20f
 Lservo vint n 1e17
 
@@ -28,7 +36,14 @@ Lservo2 out2 n2 1e12
 Xcf2 n2 held mim_4x4
 Vheld held 0 {vagnd}
 Xreset2 held vss n2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Cbuffer2 n2 0 200f
+Ibias_buffer2 bias_buffer2 0 {ibias}
+Xbuf2 in2 in2 we bout2 btwin2 bias_buffer2 vdd vss inbuf
+Rout_n2 bout2 n2 1
+Rtwin_n2 btwin2 n2 1
+Cswitches2 n2 0 50f
+Rs2 in2 electrode2 275
+Cdl2 electrode2 we 100p
+Rct2 electrode2 we 1meg
 Itest 0 n2 dc 0 ac 0
 
 * the compensation and feedback arrays on their own
