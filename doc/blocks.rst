@@ -2,8 +2,9 @@ Block rules
 ===========
 
 The channel is assembled from the primitives of the library. The integrator
-amplifier ``opamp`` exists as a schematic (``blocks/opamp/opamp.spice``); its
-layout and the other blocks are not built yet. The rules below are binding for
+amplifier ``opamp`` and the input buffer ``inbuf`` exist as schematics
+(``blocks/opamp/opamp.spice``, ``blocks/inbuf/inbuf.spice``); their layouts
+and the other blocks are not built yet. The rules below are binding for
 their design and come from the plan and its design review, where each has a
 case that breaks without it. A block is finished only when its bench shows the
 rule held.
@@ -37,12 +38,16 @@ rule held.
        200 us frame at Cdl = 10 nF. Raising IB reduces the curvature of the
        common-gate device fastest.
      - DC sweep of ``inbuf`` with Rct = 1 Mohm, a frame-to-frame step bench
-       from -50 to +50 nA
+       from -50 to +50 nA: INL share at most 0.021 LSB and settling at most
+       0.020 LSB at Rs = 275 ohm over the CI corners; at Rs = 10 kohm the
+       step is out of reach at 9.12 LSB (report "Settling at Rs = 10 kohm")
    * - ``inbuf``
      - Its loop is simulated at electrode currents of -50, 0 and +50 nA at
        every point of the loop bench, because the common-gate gm and with it
        the crossover rise with the current.
-     - ``loop`` bench, smallest ``pm_in_deg`` over the three currents
+     - ``loop`` bench, smallest ``pm_in_deg`` over the three currents: at
+       least 60.8 degrees over the CI corners with IBIAS at 20 nA, 42.5
+       degrees at sf_cold with IBIAS at 29.7 nA
    * - ``opamp``
      - Every device of the integrator amplifier stays in saturation (Vds
        above the larger of Vdsat and four thermal voltages) with the output
@@ -81,11 +86,13 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - 0.621 uA at tt: 0.601 uA second stage and 20 nA in the two bias
        diodes (``op`` bench, idd 1.019 uA less the first stage)
    * - input buffer amplifier and its bias
-     - 0.7 uA
-     - not built
+     - 1.2 uA
+     - about 1.34 uA at tt (``inbuf_dc`` bench, block supply less IB, its
+       twin and P0)
    * - IB and its matched source
      - 0.6 uA
-     - not built
+     - about 0.66 uA at tt; the block draws 2.00 uA at tt and 3.10 uA at
+       ff_hot with IBIAS at 29.7 nA, against 1.8 and 2.66 uA
    * - comparator (average at 2 MHz)
      - 0.9 uA
      - not built
@@ -93,10 +100,10 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - 0.3 uA
      - not built
    * - nominal total
-     - 4.3 uA
+     - 4.8 uA
      -
    * - at ff_hot with res low (x 1.48)
-     - 6.4 uA
+     - 7.1 uA
      - the integrator amplifier draws 1.516 uA at ff_hot with IBIAS at
        29.7 nA
 
@@ -193,3 +200,48 @@ gives most of the offset: widening the load alone, with the short quad, gave
 The figures of every bench at every CI corner are in the report "Integrator
 amplifier".
 
+
+Input buffer
+------------
+
+``inbuf`` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS) holds IN at VWE
+with a regulated common-gate stage. SENSE is the buffer amplifier's inverting
+input and is tied to IN in the channel, so that the loop bench can break the
+loop there. The common-gate device passes IB - IIN from OUT into IN, and the
+twin sources IB into TWIN, so that OUT and TWIN together deliver IIN. Its
+figures at every CI corner, the offset that misses its row, the bias spread and
+the supply against the plan are in the report "Input buffer on schematic".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - instances
+     - cells
+     - role and size
+   * - ``Xpair``
+     - ``quad_p_fast``
+     - input pair, four pfet_01v8 units of W/L = 8/1 um a side, about
+       400 nA a side; small, so that its gate capacitance and feedthrough
+       stay out of the loop that crosses near 10 MHz with Rs = 10 kohm
+   * - ``Xtail1`` to ``Xtail10``, ``Xdiode``, ``Xcopy1``, ``Xcopy2``
+     - ``device_p_tail``, ``device_p_bias``
+     - tail of about 0.8 uA and the bias copies, from one pfet_01v8 diode on
+       IBIAS
+   * - ``Xsinkl*``, ``Xsinkr*``, ``Xnb*``, ``Xvc*``
+     - ``device_n_sink``, ``device_n_vc``
+     - fold sinks of 600 nA a side on a string of six 2/20 um gates, and the
+       cascode bias
+   * - ``Xcascl``, ``Xcascr``, ``Xtop``
+     - ``device_n_cascode``, ``mirror_plvt_top``
+     - cascodes at about 200 nA and the top mirror, whose units set the gain
+       (about 80) and most of the offset
+   * - ``Xcap``, ``Xcg``
+     - ``device_n_cap``, ``device_n_cg``
+     - about 2 fF on the amplifier's output, and the common-gate device
+       (nfet_01v8, 0.42/1 um)
+   * - ``Xp0`` to ``Xp2``, ``Xn0``, ``Xn1``
+     - strings in ``blocks/inbuf/strings.spice``
+     - IB and its twin: P1 against P2 and N1 against N0 match, each a
+       string of 20 um gates (N 10/400 um, P 20/280 um), until the library's
+       string mirrors take their place

@@ -75,7 +75,8 @@ Findings
        with the current source, and the 6.25 nA points compared with the hand
        value of 25 counts.
      - open, arrives with ``channel`` (build step 5, fullscale and inl
-       benches)
+       benches); the buffer itself exists on schematic (``inbuf``, report
+       "Input buffer on schematic")
    * - Phase margin in reset
      - high
      - In reset the follower drives Cdl through Rs = 275 ohm. For Cdl of
@@ -87,7 +88,11 @@ Findings
        ``input_phase_margin``, with the same 55 degree limit.
      - ``phase_margin`` in state 0 and ``input_phase_margin`` with
        Rs = 275 ohm and Cdl of 100 pF, 1 nF and 10 nF.
-     - open, arrives with ``opamp`` and ``inbuf`` (build step 3, loop bench)
+     - met on schematic: the loop bench carries ``inbuf`` with the Randles
+       model; ``phase_margin`` at least 81.5 degrees and
+       ``input_phase_margin`` at least 60.8 degrees at every CI corner
+       (``signoff run signoff/channel.toml`` at commit 295aabd); open on
+       extraction, which arrives with the layouts (build step 3)
    * - Supply current at the bias maximum
      - high
      - Every branch follows the PTAT bias, which reaches 1.345 times nominal
@@ -356,3 +361,58 @@ the second reading and have not been simulated here.
        and +50 nA and print the smallest input phase margin.
      - open, not built yet (``inbuf``, ``loop`` bench), named under
        ``channel:spec:input_phase_margin`` on the pending list
+
+Second review: the input buffer
+-------------------------------
+
+Findings 14, 15 and 17 to 19 of the second review concern the input buffer.
+It now exists on schematic, and each finding has a row of the project's own
+configuration. Every figure is from ``signoff run signoff/channel.toml`` at
+commit 295aabd, on the schematic, with IBIAS held at 20 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix in the plan
+     - test or run that covers it
+     - status
+   * - 14, settling of a full-scale step
+     - high
+     - IB of 300 nA and a buffer gain near 60
+     - ``settling`` bench at Rs = 275 ohm, row ``settling``
+     - met on schematic, at most 0.020 LSB (fs_hot)
+   * - 15, INL through Rct
+     - high
+     - IB of 300 nA and a buffer gain near 60
+     - ``inbuf_dc`` bench, row ``inbuf_inl_share``; the printed share
+       against a hand value from the bow of the common-gate device's VGS
+       (``make test``)
+     - met on schematic, at most 0.021 LSB (ff_hot), 0.045 LSB at ss_cold
+       with IBIAS at 15 nA
+   * - 17, input margin at full-scale current
+     - medium
+     - the loop bench runs -50, 0 and +50 nA at every point
+     - ``loop`` bench, row ``input_phase_margin``
+     - met on schematic, at least 60.8 degrees (sf_cold, Rs = 10 kohm,
+       Cdl = 100 pF); with IBIAS at 29.7 nA the same case falls to 42.5
+       degrees, which stands on the pending list
+   * - 18, settling at Rs = 10 kohm
+     - high
+     - row ``settling_rs10k`` with three recorded attempts
+     - ``settling`` bench at Rs = 10 kohm; report "Settling at Rs = 10
+       kohm"
+     - out of reach: 9.12 LSB at fs_hot after three attempts; a step
+       settles within 0.5 LSB in the third frame
+   * - 19, offset currents in the budgets
+     - medium
+     - offset current bound of 2.5 nA from IB against its twin and the
+       buffer's offset
+     - ``inbuf_dc`` bench, rows ``ib_match``, ``ib_sigma`` and
+       ``inbuf_offset``
+     - ``ib_match`` met (at most 0.159 %), ``ib_sigma`` met (0.078 %);
+       ``inbuf_offset`` missed (5.24 mV sigma against 0.33 mV), and the
+       systematic offset reaches 4.68 mV at fs_hot, so the budget is broken
+       (report "Input buffer on schematic", section Offset)

@@ -245,9 +245,20 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 | `benches/op.sp` | follower with its output at VAGND - 0.47 V, VAGND and VAGND + 0.47 V: `tail_vsd_mv`, `sat_margin_mv` (Vds less the larger of Vdsat and 4 UT, the least over every device), the stage currents and the supply | `opamp_headroom` of the project's configuration, above 0 at every CI corner |
 | `benches/dcgain.sp` | `gain_db` at 1 Hz with the output held by a DC servo at the row's `vout` | `dc_gain` |
 | `benches/offset.sp` | `vos_mv` of the follower at VAGND | `offset_sigma`, 40 samples |
-| `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, at input currents of -50, 0 and +50 nA; `vint_error_mv` (the deck quits with an error past 10 mV) and the loop gain by Tian's probe into `loop_0` to `loop_2`, which `checks/margin.tcl` reads | `phase_margin` |
+| `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, and `inbuf` with the Randles model on IN, at electrode currents of -50, 0 and +50 nA; `vint_error_mv` (the deck quits with an error past 10 mV), `in_error_mv`, and both loop gains by Tian's probe into `loop_0` to `loop_2` and `loop_in_0` to `loop_in_2`, which `checks/margin.tcl ... -as pm_in ...` reads | `phase_margin`, `input_phase_margin` |
 
-Until the input buffer exists, N is loaded by a current source and 200 fF standing in for its output, and the electrode cases of the loop row do not reach N. `pm_in_deg` arrives with the buffer. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+The buffer's outputs go to N in states 1 to 3 and to the dump node at VAGND in state 0, and 50 fF on N stands in for the steering switches. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+
+## Input buffer
+
+`blocks/inbuf/inbuf.spice` is the schematic of the input buffer `inbuf` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS): a folded-cascode buffer amplifier from `quad_p_fast`, `mirror_plvt_top` and the `device_*` cells of the size table, the common-gate device `device_n_cg`, and IB with its twin as strings of 20 um gates in `blocks/inbuf/strings.spice`. SENSE is tied to IN in the channel. The sizes are in the block rules (`doc/blocks.rst`), the figures in the reports "Input buffer on schematic" and "Settling at Rs = 10 kohm".
+
+| bench | prints | row |
+|---|---|---|
+| `benches/inbuf_dc.sp` | saturation margins at -50, 0 and +50 nA, `vos_mv`, `ib_na`, `twin_na`, `ib_diff_pct`, `ib_match_pct`, `idd_ua`, and the delivered current over 17 electrode currents into `inbuf_dc`, which `checks/inl_share.tcl` reads | `inbuf_inl_share`, `ib_match`, `ib_sigma` and `inbuf_offset` (40 samples) |
+| `benches/settling.sp` | the error current after a step from -50 to +50 nA and back, in LSB per second, into `settle_up` and `settle_down`, which `checks/settling.tcl` integrates over the t1 of the frames that start 200 us after each step | `settling` (Rs = 275 ohm), `settling_rs10k` (Rs = 10 kohm, out of reach) |
+
+`sh runs/settling_rs10k/run.sh` runs the settling trials of the report on a buffer variant. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
 
 ## Layout checks
 
