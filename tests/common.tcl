@@ -110,22 +110,7 @@ set t::plan [naptile::plan primitives/sizes.tbl]
 # runs checks/margin.tcl without SIGNOFF_DIR unless the environment sets it;
 # returns the figures as a dict, or an error with the script's output
 proc t::margin {files {environment {}}} {
-    if {[catch {exec env -u SIGNOFF_DIR {*}$environment [info nameofexecutable] checks/margin.tcl {*}$files 2>@1} output]} {
-        error "margin failed: $output"
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {![regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            error "unparsed line '$line'"
-        }
-        dict set figures $name $value
-    }
-    foreach name {pm_deg pm_hz crossings} {
-        if {![dict exists $figures $name]} {
-            error "no $name in '$output'"
-        }
-    }
-    return $figures
+    return [t::post margin.tcl $files {pm_deg pm_hz crossings} $environment]
 }
 
 # runs a post script of checks/ without SIGNOFF_DIR unless the environment sets it; returns

@@ -302,26 +302,12 @@ t::check "margin: a phase turn of more than 180 degrees between two points is re
 }
 
 # two loops in one call: each group reports its own smallest margin under its own names
-proc t::margin_groups {words} {
-    if {[catch {exec env -u SIGNOFF_DIR [info nameofexecutable] checks/margin.tcl {*}$words 2>@1} output]} {
-        error "margin failed: $output"
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {![regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            error "unparsed line '$line'"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
 foreach {order low high} {"the lower first" 54.5 55.5 "the lower second" 55.5 54.5} {
     t::check "margin: -as keeps two loops apart, $order" [list apply {{low high} {
         set first [t::loop [list t::response 1e5 0 1 [list 10 [t::second_pole 1e5 10 $low]]]]
         set second [file join [t::tempdir] second.data]
         file copy [t::loop [list t::response 1e5 0 1 [list 10 [t::second_pole 1e5 10 $high]]]] $second
-        set figures [t::margin_groups [list $first -as pm_in $second]]
+        set figures [t::post margin.tcl [list $first -as pm_in $second] {}]
         t::expect {abs([dict get $figures pm_deg] - $low) < 0.05} "pm_deg [dict get $figures pm_deg], expected $low"
         t::expect {abs([dict get $figures pm_in_deg] - $high) < 0.05} "pm_in_deg [dict get $figures pm_in_deg], expected $high"
         t::expect {[dict get $figures crossings] == 1 && [dict get $figures pm_in_crossings] == 1} "crossings $figures"
@@ -331,22 +317,22 @@ foreach {order low high} {"the lower first" 54.5 55.5 "the lower second" 55.5 54
 
 t::check "margin: -as with no files after it is refused" {
     set first [t::loop [list t::response 1e5 0 1 [list 10 1e6]]]
-    t::refuses [list t::margin_groups [list $first -as pm_in]] "*usage:*"
+    t::refuses [list t::post margin.tcl [list $first -as pm_in] {}] "*usage:*"
 }
 
 t::check "margin: -as with no name, or a name that is not lower case, is refused" {
     set first [t::loop [list t::response 1e5 0 1 [list 10 1e6]]]
-    t::refuses [list t::margin_groups [list $first -as]] "*-as takes a lower-case name*"
-    t::refuses [list t::margin_groups [list $first -as Input $first]] "*-as takes a lower-case name, not 'Input'*"
+    t::refuses [list t::post margin.tcl [list $first -as] {}] "*-as takes a lower-case name*"
+    t::refuses [list t::post margin.tcl [list $first -as Input $first] {}] "*-as takes a lower-case name, not 'Input'*"
 }
 
 t::check "margin: a name given twice is refused" {
     set first [t::loop [list t::response 1e5 0 1 [list 10 1e6]]]
-    t::refuses [list t::margin_groups [list $first -as pm_in $first -as pm_in $first]] "*given twice*"
-    t::refuses [list t::margin_groups [list $first -as pm $first]] "*given twice*"
+    t::refuses [list t::post margin.tcl [list $first -as pm_in $first -as pm_in $first] {}] "*given twice*"
+    t::refuses [list t::post margin.tcl [list $first -as pm $first] {}] "*given twice*"
 }
 
 t::check "margin: a garbled file in the second group fails the call" {
     set first [t::loop [list t::response 1e5 0 1 [list 10 1e6]]]
-    t::refuses [list t::margin_groups [list $first -as pm_in tests/cases/margin_garbled.data]] "*margin_garbled.data*"
+    t::refuses [list t::post margin.tcl [list $first -as pm_in tests/cases/margin_garbled.data] {}] "*margin_garbled.data*"
 }
