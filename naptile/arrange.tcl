@@ -109,3 +109,82 @@ proc naptile::count {pattern letter} {
 proc naptile::quad_pattern {} {
     return {BAAB ABBA}
 }
+
+# one row of columns for groups A, B, C... of the given counts, every
+# group's mean position at the row's centre, or an error. Even counts are
+# placed in mirror pairs; an odd count takes the centre column, and three
+# odd counts take a Latin block of nine columns there.
+proc naptile::interleave {counts} {
+    set letters {A B C D E F}
+    if {[llength $counts] < 2 || [llength $counts] > [llength $letters]} {
+        error "interleave: give 2 to [llength $letters] groups, not [llength $counts]"
+    }
+    set groups [lrange $letters 0 [llength $counts]-1]
+    set total 0
+    set odd {}
+    foreach count $counts letter $groups {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "interleave: column counts must be whole numbers of at least 1, not '$count'"
+        }
+        incr total $count
+        if {$count % 2} {
+            lappend odd $letter
+        }
+    }
+    set what "[join $counts :] columns"
+
+    # centre
+    set middle {}
+    switch -- [llength $odd] {
+        0 {}
+        1 {
+            set middle $odd
+        }
+        3 {
+            lassign $odd x y z
+            foreach letter $odd {
+                if {[lindex $counts [lsearch $groups $letter]] < 3} {
+                    error "interleave: $what cannot be balanced in one row, because three odd groups need three columns each at the centre"
+                }
+            }
+            set middle [list $x $y $z $y $z $x $z $x $y]
+        }
+        default {
+            error "interleave: $what cannot be balanced in one row, because [llength $odd] groups have an odd count"
+        }
+    }
+    if {$total % 2 == 0 && [llength $odd]} {
+        error "interleave: $what cannot be balanced in one row of an even count"
+    }
+
+    # left half, in rounds of one pair each that run forwards and back
+    set pairs {}
+    foreach count $counts letter $groups {
+        set used [llength [lsearch -all $middle $letter]]
+        lappend pairs [expr {($count - $used) / 2}]
+    }
+    set left {}
+    if {[llength [lsort -unique $pairs]] == 1} {
+        set round $groups
+        for {set k 0} {$k < [lindex $pairs 0]} {incr k} {
+            lappend left {*}$round
+            set round [lreverse $round]
+        }
+    } else {
+        set half [tcl::mathop::+ {*}$pairs]
+        set placed [lrepeat [llength $groups] 0]
+        for {set i 1} {$i <= $half} {incr i} {
+            set best -1
+            for {set g 0} {$g < [llength $groups]} {incr g} {
+                set lag [expr {[lindex $pairs $g] * $i - [lindex $placed $g] * $half}]
+                if {[lindex $placed $g] < [lindex $pairs $g] && ($best < 0 || $lag > $most)} {
+                    set best $g
+                    set most $lag
+                }
+            }
+            lappend left [lindex $groups $best]
+            lset placed $best [expr {[lindex $placed $best] + 1}]
+        }
+    }
+    return [join [list {*}$left {*}$middle {*}[lreverse $left]] ""]
+}

@@ -38,6 +38,40 @@ proc naptile::bench::mirror {cell row} {
     return [dict create circuit $lines op $op]
 }
 
+# each output held at the voltage of IN; a row of two groups prints as a
+# mirror does, and one of three groups prints each output on its own
+proc naptile::bench::strings {cell row} {
+    set fingers [dict get $row fingers]
+    set a [lindex $fingers 0]
+    set outputs [lrange [naptile::port_names $row] 1 end-1]
+    set lines [list "* $cell: [dict get $row ratio] string mirror, $a input fingers at [dict get $row iunit] each, every output held at the voltage of IN"]
+    set supply [expr {[ptype $row] ? "vdd" : "0"}]
+    if {[ptype $row]} {
+        lappend lines "Iin_$cell sin_$cell 0 dc [expr {$a * [dict get $row current]}]" "Vin_$cell in_$cell sin_$cell 0"
+    } else {
+        lappend lines "Iin_$cell vdd sin_$cell dc [expr {$a * [dict get $row current]}]" "Vin_$cell sin_$cell in_$cell 0"
+    }
+    lappend lines "Ehold_$cell hold_$cell 0 in_$cell 0 1"
+    set nodes {}
+    set op {}
+    foreach output $outputs b [lrange $fingers 1 end] {
+        set name [string tolower $output]
+        set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_$name"}]
+        lappend nodes ${name}_$cell
+        if {[ptype $row]} {
+            lappend lines "V${name}_$cell ${name}_$cell hold_$cell 0"
+        } else {
+            lappend lines "V${name}_$cell hold_$cell ${name}_$cell 0"
+        }
+        lappend op "let ${figure}_ratio = i(v${name}_$cell) / i(vin_$cell)" \
+            "let ${figure}_dev_pct = (${figure}_ratio / ($b / $a) - 1) * 100" \
+            "let ${figure}_err_pct = abs(${figure}_dev_pct)" \
+            "print ${figure}_ratio" "print ${figure}_dev_pct" "print ${figure}_err_pct"
+    }
+    lappend lines "X$cell in_$cell [join $nodes] $supply $cell"
+    return [dict create circuit $lines op $op]
+}
+
 # a quad as a differential pair, with both drains held at one voltage
 proc naptile::bench::quad {cell row} {
     set tail [expr {8 * [dict get $row current]}]
@@ -128,7 +162,7 @@ proc naptile::bench::deck {title plan} {
     set quads 0
     dict for {cell row} $plan {
         set kind [dict get $row kind]
-        if {$kind ni {mirror quad device mim res}} {
+        if {$kind ni {mirror strings quad device mim res}} {
             error "$cell: no bench for kind $kind"
         }
         set part [$kind $cell $row]
@@ -191,6 +225,18 @@ proc naptile::bench::rows {name deck plan} {
                     about [quote "abs(I(OUT) / I(IN) / ([dict get $row b]/[dict get $row a]) - 1), OUT held at the voltage of IN"]]
                 lappend rows [spec ${cell}_ratio_sigma $name.${cell}_dev_pct unit {"%"} \
                     samples $samples statistic {"sigma"} stretch true]
+            }
+            strings {
+                set fingers [dict get $row fingers]
+                set outputs [lrange [naptile::port_names $row] 1 end-1]
+                foreach output $outputs b [lrange $fingers 1 end] {
+                    set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower $output]"}]
+                    lappend printed ${figure}_dev_pct ${figure}_err_pct
+                    lappend rows [spec ${figure}_ratio $name.${figure}_err_pct max 0.1 unit {"%"} \
+                        about [quote "abs(I($output) / I(IN) / ($b/[lindex $fingers 0]) - 1), $output held at the voltage of IN"]]
+                    lappend rows [spec ${figure}_ratio_sigma $name.${figure}_dev_pct unit {"%"} \
+                        samples $samples statistic {"sigma"} stretch true]
+                }
             }
             quad {
                 lappend printed ${cell}_offset_mv ${cell}_vos_mv

@@ -17,6 +17,15 @@ namespace eval naptile {
 proc naptile::port_list {row} {
     variable ports
     set kind [dict get $row kind]
+    if {$kind eq "strings"} {
+        # one output for two groups, numbered outputs for more
+        set outputs [expr {[llength [dict get $row fingers]] - 1}]
+        set list {{IN input signal}}
+        for {set k 1} {$k <= $outputs} {incr k} {
+            lappend list [list [expr {$outputs == 1 ? "OUT" : "OUT$k"}] output signal]
+        }
+        return [list {*}$list [list [kit::fact [dict get $row device] rail] inout [kit::fact [dict get $row device] rail_use]]]
+    }
     if {![dict exists $ports $kind]} {
         error "no ports for kind $kind"
     }

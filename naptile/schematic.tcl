@@ -52,6 +52,26 @@ proc naptile::schematic::mirror {cell row} {
     return [join $lines \n]\n
 }
 
+# string mirror: every finger of group A runs from the rail to IN, of the
+# other groups to their outputs, each a series string of single gates on IN,
+# with a dummy gate at both ends of the row wholly on the rail
+proc naptile::schematic::strings {cell row} {
+    set rail [naptile::kit::fact [dict get $row device] rail]
+    set ports [naptile::port_names $row]
+    set lines [list "* $cell: [dict get $row ratio] string mirror, strings of [dict get $row stack] gates" [header $cell $row]]
+    set dummy [list $rail $rail $rail $rail [dict get $row device] [dict get $row w] [dict get $row l] 1]
+    lappend lines {*}[stack dl {*}$dummy]
+    foreach fingers [dict get $row fingers] drain [lrange $ports 0 end-1] letter {a b c} {
+        for {set f 1} {$f <= $fingers} {incr f} {
+            lappend lines {*}[stack $letter$f $drain IN $rail $rail [dict get $row device] \
+                [dict get $row w] [dict get $row l] [dict get $row stack]]
+        }
+    }
+    lappend lines {*}[stack dr {*}$dummy]
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
 # single unit with its body as a port
 proc naptile::schematic::device {cell row} {
     set lines [list "* $cell: one unit of [dict get $row stack] series gates" [header $cell $row]]

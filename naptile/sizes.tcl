@@ -5,6 +5,7 @@ namespace eval naptile::sizes {
     # devices that each kind is tiled from
     variable kinds {
         mirror {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+        strings {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
         device {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
         quad   {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
         mim    {cap_mim_m3_1}
@@ -128,7 +129,7 @@ proc naptile::sizes::entry {where fields} {
         }
         dict set row ${key}_nm [expr {round($value * 1000.0)}]
     }
-    if {$kind in {mirror device quad}} {
+    if {$kind in {mirror strings device quad}} {
         modelled $where $row
     }
 
@@ -148,6 +149,23 @@ proc naptile::sizes::entry {where fields} {
             }
             dict set row a $a
             dict set row b $b
+            dict set row current [current $where $row]
+        }
+        strings {
+            whole $where $row stack
+            if {[dict get $row rows] ne "1"} {
+                fail $where "a strings row takes 1 row, not '[dict get $row rows]'; its columns are tiled as one row between two dummies"
+            }
+            if {![regexp {^[0-9]+(:[0-9]+){1,2}$} [dict get $row ratio]]} {
+                fail $where "ratio '[dict get $row ratio]' is not written as A:B or A:B:C, the fingers of each group"
+            }
+            set fingers [lmap count [split [dict get $row ratio] :] {scan $count %d}]
+            if {0 in $fingers} {
+                fail $where "ratio [dict get $row ratio] has a group without fingers"
+            }
+            dict set row fingers $fingers
+            dict set row a [lindex $fingers 0]
+            dict set row b [tcl::mathop::+ {*}[lrange $fingers 1 end]]
             dict set row current [current $where $row]
         }
         device {
@@ -274,6 +292,12 @@ proc naptile::arranged {table} {
             device {set pattern A}
             quad {set pattern [quad_pattern]}
             mim - res {set pattern {}}
+            strings {
+                set counts [lmap fingers [dict get $row fingers] {expr {$fingers * [dict get $row stack]}}]
+                if {[catch {list [interleave $counts]} pattern]} {
+                    sizes::fail $where "$cell: $pattern"
+                }
+            }
             mirror {
                 if {[catch {balance [dict get $row a] [dict get $row b] [dict get $row rows]} pattern]} {
                     sizes::fail $where "$cell: $pattern"
