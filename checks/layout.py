@@ -62,10 +62,6 @@ class Unit:
     def key(self):
         return (self.model, tuple(sorted(self.ends)))
 
-    @property
-    def point(self):
-        return min((device.y, device.x) for device in self.devices)
-
 
 @dataclass
 class Extraction:
@@ -240,6 +236,22 @@ def units_of(extraction):
     loose = [d for i, d in enumerate(extraction.devices) if d.kind != "cap" and i not in chained]
     if loose:
         raise Unjudged(f"{len(loose)} devices of {extraction.path} form a closed series loop")
+
+    # an end net that reaches nothing else is a series link left open, which would
+    # otherwise split one string into two groups of their own
+    def dangling(net):
+        return net not in extraction.ports and len(end_touches[net]) == 1 and other_touches[net] == 0
+
+    for unit in units:
+        if unit.kind == "cap" or unit.dummy:
+            continue
+        for net, other in (unit.ends, unit.ends[::-1]):
+            if dangling(net):
+                model = "+".join(short(part) for part in unit.model.split("+"))
+                count = len(unit.devices)
+                chain = f"a lone {model} device" if count == 1 else f"a series chain of {count} {model} devices"
+                raise Unjudged(f"garbled group: {chain} from {other} ends at net {net}, "
+                               f"which is no port and touches nothing else (a broken series link)")
     return units
 
 
@@ -290,11 +302,11 @@ def check_centroid(cell, build):
                    f"more than one {GRID_NM} nm grid step: {where}")
 
 
-def line_ends(lines, along, first, last, axis, nm):
+def line_ends(lines, first, last, axis, nm):
     misses = []
     for position in sorted(lines):
-        members = sorted(lines[position], key=along)
-        for end, unit in ((first, members[0]), (last, members[-1])):
+        members = sorted(lines[position], key=lambda member: member[0])
+        for end, (_, unit) in ((first, members[0]), (last, members[-1])):
             if not unit.dummy:
                 misses.append(f"{axis} {nm_text(position * nm)} nm has {group_name(unit.key)} "
                               f"at its {end} end, not a dummy")
@@ -307,15 +319,17 @@ def check_row_ends(cell, build):
     if len(units) == 1:
         return None, f"single device ({group_name(units[0].key)}), no row to judge"
 
+    # rows are taken device by device, because a string's columns interleave with
+    # other strings along a row and may run on into the next row
     rows = defaultdict(list)
     columns = defaultdict(list)
     for unit in units:
-        y, x = unit.point
-        rows[y].append(unit)
-        if unit.kind == "cap":
-            columns[x].append(unit)
-    misses = line_ends(rows, lambda unit: unit.point[1], "left", "right", "row at y", extraction.nm)
-    misses += line_ends(columns, lambda unit: unit.point[0], "bottom", "top", "column at x", extraction.nm)
+        for device in unit.devices:
+            rows[device.y].append((device.x, unit))
+            if unit.kind == "cap":
+                columns[device.x].append((device.y, unit))
+    misses = line_ends(rows, "left", "right", "row at y", extraction.nm)
+    misses += line_ends(columns, "bottom", "top", "column at x", extraction.nm)
     if misses:
         return False, "; ".join(misses)
     text = f"dummies at both ends of {plural(len(rows), 'row')}"

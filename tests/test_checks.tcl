@@ -118,6 +118,48 @@ foreach {name case check status pattern} {
     t::check "checks: $name" [list t::judged $case $check $status $pattern]
 }
 
+# string mirrors: single-gate columns linked in series, groups interleaved along a row
+foreach {name case check status pattern} {
+    "string of three gates"                        string_three_gates                    centroid pass "pfet_01v8 IN/VDD at (18000, 500) nm, all units at (18000, 500) nm, dx 0 nm, dy 0 nm"
+    "string of three gates, row ends"              string_three_gates                    row-ends pass "dummies at both ends of 1 row"
+    "string centroids 5 nm off pass"               string_two_groups_one_step            centroid pass "pfet_01v8 IN/VDD at (36000, 500) nm, pfet_01v8 OUT/VDD at (36005, 500) nm, dx 5 nm, dy 0 nm"
+    "string centroids 6 nm off fail"               string_two_groups_past_step           centroid FAIL "pfet_01v8 IN/VDD and pfet_01v8 OUT/VDD are 6 nm apart in x, more than one 5 nm grid step*dx 6 nm, dy 0 nm"
+    "three string groups, worst pair first"        string_three_groups_first_worst       centroid FAIL "pfet_01v8 IN/VDD and pfet_01v8 OUT1/VDD are 10 nm apart in x*dx 10 nm, dy 0 nm"
+    "three string groups, worst pair last"         string_three_groups_last_worst        centroid FAIL "pfet_01v8 OUT1/VDD and pfet_01v8 OUT2/VDD are 9 nm apart in x*dx 9 nm, dy 0 nm"
+    "Latin row of three strings"                   string_latin_row                      centroid pass "pfet_01v8 IN/VDD at (126000, 500) nm, pfet_01v8 OUT1/VDD at (126000, 500) nm, dx 0 nm, dy 0 nm"
+    "Latin row with two columns swapped"           string_latin_row_swapped              centroid FAIL "pfet_01v8 IN/VDD and pfet_01v8 OUT1/VDD are 2000 nm apart in x*dx -2000 nm, dy 0 nm"
+    "Latin row of three strings, row ends"         string_latin_row                      row-ends pass "dummies at both ends of 1 row"
+    "strings over two rows"                        string_two_rows                       centroid pass "nfet_01v8 IN/VSS at (22500, 15250) nm, nfet_01v8 OUT/VSS at (22500, 15250) nm, dx 0 nm, dy 0 nm"
+    "strings over two rows, row ends"              string_two_rows                       row-ends pass "dummies at both ends of 2 rows"
+    "string row without its right dummy"           string_row_right_dummy_missing        row-ends FAIL "row at y 500 nm has pfet_01v8 OUT1/VDD at its right end, not a dummy"
+    "string row with a middle dummy, no right one" string_two_groups_right_dummy_missing row-ends FAIL "row at y 500 nm has pfet_01v8 OUT/VDD at its right end, not a dummy"
+    "upper string row without its right dummy"     string_two_rows_right_dummy_missing   row-ends FAIL "row at y 30000 nm has nfet_01v8 OUT/VSS at its right end, not a dummy"
+    "string ending on a gate, row ends"            string_end_on_gate                    row-ends pass "dummies at both ends of 1 row"
+    "broken series link, centroid"                 string_broken_link                    centroid FAIL "garbled group: a series chain of 2 pfet_01v8 devices from VDD ends at net a_18000_20500#, which is no port and touches nothing else (a broken series link)"
+    "broken series link, row ends"                 string_broken_link                    row-ends FAIL "garbled group: a series chain of 2 pfet_01v8 devices from VDD ends at net a_18000_20500#, which is no port and touches nothing else (a broken series link)"
+    "broken first link of a string"                string_broken_first_link              centroid FAIL "garbled group: a lone pfet_01v8 device from VDD ends at net a_9000_20500#, which is no port and touches nothing else (a broken series link)"
+} {
+    t::check "checks: $name" [list t::judged $case $check $status $pattern]
+}
+
+t::check "checks: string_latin_row_swapped centroids against a hand calculation" {
+    # 27 equal columns at 9000 nm pitch follow the left dummy at x 0, all at y 500 nm, in
+    # blocks ABC BCA CAB. IN holds slots 0 5 7 9 14 16 18 23 25 and OUT1 holds slots 1 3 8 10
+    # 12 17 19 21 26 before the swap, which trades slot 0 of IN for slot 1 of OUT1.
+    set in_x [expr {9000 + 9000 * (1 + 5 + 7 + 9 + 14 + 16 + 18 + 23 + 25) / 9}]
+    set out_x [expr {9000 + 9000 * (0 + 3 + 8 + 10 + 12 + 17 + 19 + 21 + 26) / 9}]
+    set y 500
+    set case string_latin_row_swapped
+    lassign [t::layout --build [t::case_build $case] --only centroid $case] code lines
+    set line [lindex $lines 0]
+    t::expect {$code == 1} "exit status $code: $line"
+    t::expect {[regexp {IN/VDD at \((\S+), (\S+)\) nm} $line -> x1 y1]} "no IN group in: $line"
+    t::expect {[regexp {OUT1/VDD at \((\S+), (\S+)\) nm} $line -> x2 y2]} "no OUT1 group in: $line"
+    t::expect {$x1 == $in_x && $y1 == $y} "IN at $x1 $y1, by hand $in_x $y"
+    t::expect {$x2 == $out_x && $y2 == $y} "OUT1 at $x2 $y2, by hand $out_x $y"
+    t::expect {[regexp {dx (\S+) nm} $line -> dx] && $dx == $out_x - $in_x} "dx in: $line"
+}
+
 t::check "checks: an unknown check name is refused" {
     lassign [t::layout --only symmetry mirror_n1to4] code lines
     t::expect {$code == 2} "exit status $code"

@@ -267,10 +267,12 @@ The buffer's outputs go to N in states 1 to 3 and to the dump node at VAGND in s
 | check | rule |
 |---|---|
 | centroid | the area-weighted centroids of all groups lie within one 5 nm grid step of each other in x and in y; a cell with one group compares it with the centroid of all its units, dummies included |
-| row-ends | the first and last unit of every row (units of equal y), and of every column of a capacitor array, is a dummy |
+| row-ends | the leftmost and rightmost device of every row (devices of equal y), and the lowest and highest plate of every column of a capacitor array, belong to dummy units |
 | ring | the tap is one polygon with one hole, it encloses every gate (poly over diff), resistor body and capacitor plate, and tap contacts lie on each of its four sides |
 
 A unit is one device, or a series chain of MOS or resistor devices joined by internal nets, which touch exactly two diffusion or resistor ends and no gate, port or other terminal. Units are grouped by model and by the pair of nets at their two ends. A unit whose gates and ends, or both plates, are all on one net is a dummy and belongs to no group.
+
+The gates of a string, single-gate columns linked in series on metal, form one unit through their links, wherever its columns lie among those of other strings along a row or in the next row. A unit other than a dummy that ends at a net which is no port and touches no other device end, gate, body or plate has a broken series link. Both the centroid and the row-ends check fail it as a garbled group, naming the net, the device count of the chain and its other end.
 
 A missing file, an empty device list and an extraction line that is not read each fail the check with their own message. A cell of one unit has no row to judge, and a cell with neither a ring nor a diffusion device has no ring to judge. Both are printed as `n/a`.
 
