@@ -207,12 +207,14 @@ proc naptile::bench::spec {name figure args} {
     return [join $lines \n]
 }
 
-# sign-off rows of a table: each mirror held to its own ratio, each quad to
-# the reference quad's offset, each device to a kit stack of its size, each
-# resistor to its count of kit segments and each array to at least its count
-# of kit units, within half of one, with the spread over samples and the
-# values printed for the datasheet; an array's wiring only adds to it, and at
-# small units adds most of a unit, so an array has no upper bound
+# sign-off rows of a table: each mirror held to its own ratio, each string
+# mirror's outputs to their finger ratios within the 0.1 % systematic share
+# of the reference mirrors, each quad to the reference quad's offset, each
+# device to a kit stack of its size, each resistor to its count of kit
+# segments and each array to at least its count of kit units, within half of
+# one, with the spread over samples and the values printed for the
+# datasheet; an array's wiring only adds to it, and at small units adds most
+# of a unit, so an array has no upper bound
 proc naptile::bench::rows {name deck plan} {
     variable samples
     set printed {}

@@ -16,7 +16,7 @@ The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT
     signoff run signoff/channel.toml
     signoff run signoff/table.toml -D table=name
 
-`.ci/run` builds, runs the tests, the layout checks and `make design-point`, builds and checks the example table `tests/cases/example.tbl` into `build/example/`, shows that the copy carrying the planted quad fault stays clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs the three sign-off configurations whole (the table's on the example) and prints `signoff/pending`.
+`.ci/run` builds, runs the tests, the layout checks and `make design-point`, builds and checks the example table `tests/cases/example.tbl` into `build/example/`, shows that the copies carrying the planted quad and string faults stay clean in DRC and LVS (`tests/faults/clean_copy.sh`), runs the three sign-off configurations whole (the table's on the example) and prints `signoff/pending`.
 
 ## Library
 
@@ -31,6 +31,8 @@ The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT
 | `device_n_short` | one nfet_01v8 of W/L = 3/5 um, the integrator amplifier's second stage |
 | `quad_p`, `quad_plvt` | cross-coupled input quad of pfet_01v8 or pfet_01v8_lvt units, ABBA over BAAB, ports DA, DB, GA, GB, S and B |
 | `quad_plvt_long` | the lvt quad with units of 10/4 um, the integrator amplifier's input pair |
+| `string_n1to1` | 1:1 nfet_01v8 string mirror, input and output each two parallel strings of 40 gates of 2/20 um (4/800 um a side), pattern ABBA repeated over 160 columns |
+| `string_p1to1to1` | 1:1:1 pfet_01v8 string mirror, a diode and two outputs, each one string of 33 gates of 8/20 um (8/660 um), pattern ABCCBA repeated with a Latin block of nine columns at the centre |
 | `mim_2x2` | 2x2 active MiM units (1.24 pF) between TOP and BOT, in a ring of 12 dummy units |
 | `mim_4x4` | 4x4 active MiM units (4.96 pF, the channel's feedback capacitor) between TOP and BOT, in a ring of 20 dummy units |
 | `res_xhigh` | four res_xhigh_po segments of 0.35 by 10 um in series from R0 to R1, a dummy segment at each end of the row, p-tap guard ring as port SUB |
@@ -46,6 +48,10 @@ The reader refuses a row before anything is written, with the table's path, the 
 A MiM unit is a cap_mim_m3_1 top plate of 12.3 x 12.3 um, 0.310 pF at nominal (2 fF/um2 over the plate grown by 0.15 um each way). Every unit of an array, active or dummy, is drawn alike on one metal3 bottom plate, which is port BOT. The active top plates are joined on metal4 by a strap along each row and a spine in the centre gap, which leaves through the top row of dummies to port TOP. Each dummy top plate is strapped outwards to a via3 on the bottom plate, so that no plate floats. The reader refuses a MiM row whose active array is not written as columns x rows (such as 4x4) or whose stack, rows and unit current are not `-`.
 
 In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the segments are linked on li1 at alternate ends. R0 and R1 are metal1 pads on the free heads of the first and last segment. Both heads of each dummy are tied to the ring. The drawn uhrpoly is 0.16 um shorter than the l of the size table, because Magic counts 80 nm of each head into the body, so that the extracted L equals l. A res row takes one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), and the reader refuses any other.
+
+A string mirror is one row of single-gate columns between a dummy column at each end. A matched device is a string of columns of one group joined in series on metal, so that a device of L = 800 um is 40 gates of the longest L that the models cover rather than a stack on one diffusion strip, whose length the latch-up reach limits. The l column of a strings row is the gate of one column, the stack column the columns of one string, the ratio the parallel strings (fingers) of the input group and of each output group, and iunit the current of one finger. Every output finger has the width of an input finger, because nfet_01v8 strings of 2 um columns against 4 um columns at the same W/L and 20 nA err by -5.4 to -9.4 % over the five process corners (finger widths in one mirror of the table are therefore equal by construction). The columns of all groups are interleaved by `naptile::interleave` so that every group's mean column lies at the row's centre. Even counts are placed in mirror pairs, in rounds that run forwards and back (ABBA, ABCCBA), one odd count takes the centre column and three odd counts take the Latin block ABCBCACAB there. Two odd counts in a row of even length cannot balance and are refused. Within a group the fingers are folded over its columns (a b b a), so that each finger keeps the centre as well when its column count is even.
+
+The drain end of every string is the top of its last column, and the links alternate between the bottom and the top from there, so that the rail end of a string of an even count is at the top. Each column end is taken by a metal-1 stub to a metal-2 track, the links on tracks packed next to the row above and below it, the outputs and IN on full-length tracks above those, and a rail end straight into the ring. All active gates lie on one poly line with a contact in every gap to IN. A strings row has two or three groups, whose ports are IN and OUT, or IN, OUT1 and OUT2, and the rail. The reader refuses a row whose tracks take the columns past the latch-up reach (nine strings of 40 gates of 20 um are refused at 16.085 um, six pass at 14.585 um) and a gate past the models, as for any MOS row.
 
 The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances within 64 units in all, refusing a ratio that needs more. The limit was 32 until the 1:60 mirror of the integrator amplifier, which balances in 61 units.
 
@@ -84,7 +90,7 @@ The table sums up `tclsh scripts/model_limits.tcl` at commit 1a5d7c6, which step
 | poly | gates of a stack, joined across the gaps between active units and taken up by a spine in each gap |
 | li1 | source rail of the row, drain and gate contacts, dummy shorts, resistor links and dummy ties |
 | met1 | guard ring, drain and gate stubs, resistor ports |
-| met2 | the IN and OUT tracks above the row, with the port labels |
+| met2 | the IN and OUT tracks above the row, with the port labels, and the series links of a string mirror above and below its row |
 
 The schematic netlist of each cell is written from the size table by `naptile::schematic`, separately from the layout code, and lists every series device and dummy.
 
@@ -105,6 +111,7 @@ Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`.
 | kind | ports (direction, use) |
 |---|---|
 | mirror | IN (input), OUT (output), VSS or VDD (inout, ground or power, from the device's rail) |
+| strings | IN (input), OUT (output) for two groups or OUT1, OUT2 (output) for three, VSS or VDD (inout, from the device's rail) |
 | device | D (inout), G (input), S (inout), B (inout) |
 | quad | DA, DB (output), GA, GB (input), S, B (inout) |
 | mim | TOP, BOT (inout) |
@@ -169,13 +176,13 @@ The columns of a row are those of `primitives/sizes.tbl`, whose head comments gi
 | column | content |
 |---|---|
 | cell | the cell's name, a lower-case identifier |
-| kind | `mirror`, `device`, `quad`, `mim` or `res` |
+| kind | `mirror`, `strings`, `device`, `quad`, `mim` or `res` |
 | device | nfet_01v8, pfet_01v8 or pfet_01v8_lvt for MOS kinds, cap_mim_m3_1 or res_xhigh_po |
 | w, l | um, of one gate of a stack, of one MiM top plate or of one resistor segment |
-| stack | gates in series in one unit, or resistor segments in series (`-` for a MiM array) |
-| ratio | A:B for a mirror (input:output units before balancing), `-` for a device, 4:4 for a quad, columns x rows of active units for a MiM array |
-| rows | 1 for a mirror or device, 2 for a quad, `-` otherwise |
-| iunit | the design current of one unit (such as 20n), which the table's bench feeds; `-` for MiM arrays and resistors |
+| stack | gates in series in one unit, columns in series in one string, or resistor segments in series (`-` for a MiM array) |
+| ratio | A:B for a mirror (input:output units before balancing), A:B or A:B:C for a string mirror (the fingers of each group), `-` for a device, 4:4 for a quad, columns x rows of active units for a MiM array |
+| rows | 1 for a mirror, string mirror or device, 2 for a quad, `-` otherwise |
+| iunit | the design current of one unit or finger (such as 20n), which the table's bench feeds; `-` for MiM arrays and resistors |
 
 A Magic session places the cells after `addpath build/name/mag` (and `addpath build/mag` for the reference cells), for example `getcell my_n1to2`. An ngspice deck reads the kit's models and the cell's netlist:
 
@@ -194,7 +201,7 @@ The table is signed off, once it is built, with
 
     signoff run signoff/table.toml -D table=name
 
-which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The example table's figures and a trial of this section on a clean clone are in the report "Tables of one's own". The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
+which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. A string mirror is held in the same way at each output, within 0.1 % of its finger ratio, the systematic share that the plan gives the reference mirrors (`CELL_ratio`, or `CELL_out1_ratio` and `CELL_out2_ratio` for three groups). Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors, string mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The example table's figures and a trial of this section on a clean clone are in the report "Tables of one's own". The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
 
 ## Size sweep
 
@@ -210,6 +217,10 @@ which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's 
 | `sweep_n1to8` | nfet_01v8 1:8 mirror, W/L = 2/1 um, stack of two |
 | `sweep_n2to3_long` | nfet_01v8 2:3 mirror of W/L = 4/20.195 um, 12.085 um from the ring's contacts, the longest gate that the reader accepts for this row, set by the models as ngspice bins them under hsa (`make` at commit 1a5d7c6) |
 | `sweep_quad_n_odd` | nfet_01v8 quad of W/L = 1.005/0.505 um, stack of two |
+| `sweep_string_n3` | nfet_01v8 1:1:1 string mirror of three gates of 1/2 um a string, the Latin block alone |
+| `sweep_string_plvt` | pfet_01v8_lvt string mirror of five gates of 0.845/3.005 um, one input and two output fingers, the odd input group on the centre column |
+| `sweep_string_single` | nfet_01v8 string mirror of one gate of 0.42/0.15 um a finger, two fingers a side, no links |
+| `sweep_string_p_long` | pfet_01v8 string mirror of two gates of 0.55/20.195 um, two input fingers and one output finger |
 | `sweep_mim_min`, `sweep_mim_odd` | 2x2 MiM array of 1 x 1 um units, 3x1 array of 5.005 x 3.005 um units |
 | `sweep_res_min`, `sweep_res_wide` | one res_xhigh_po segment of 0.35 x 0.51 um, three of 1.41 x 5 um |
 | `sweep_res_psdm` | two segments of 5.73 x 1.625 um, where a ring margin of 600 nm left the heads' PSDM 375 nm from the ring's, under the 380 nm of psdm.1 |
