@@ -155,6 +155,19 @@ proc naptile::bench::res {cell row} {
     return [dict create circuit $lines op $op]
 }
 
+# benches of a table by name, each with its part of the plan. String mirrors
+# take a deck of their own, because beside them every point of the quads' DC
+# sweep falls back to gmin stepping once mismatch is drawn, which took a
+# sample of the reference table from 8 s to between 1 and 3 minutes.
+proc naptile::bench::parts {name plan} {
+    set parts {}
+    dict for {cell row} $plan {
+        set bench [expr {[dict get $row kind] eq "strings" ? "${name}_strings" : $name}]
+        dict set parts $bench $cell $row
+    }
+    return $parts
+}
+
 proc naptile::bench::deck {title plan} {
     set lines [list "* $title" "* written by naptile::bench from the size table" "" \
         ".options reltol=1e-6 abstol=1e-16 vntol=1e-9" "" "Vdd vdd 0 {vdd}" "Vhalf half 0 {vdd / 2}"]

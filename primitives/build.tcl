@@ -33,8 +33,12 @@ proc build {root tables reference build} {
         set relative [string range $relative [string length $root/] end]
     }
     dict for {name table} $plans {
-        naptile::schematic::write [file join $bench $name.sp] [naptile::bench::deck "size table $name: one test circuit a cell" $table]
-        naptile::schematic::write [file join $bench $name.toml] [naptile::bench::rows $name [file join $relative $name.sp] $table]
+        set rows {}
+        dict for {part cells} [naptile::bench::parts $name $table] {
+            naptile::schematic::write [file join $bench $part.sp] [naptile::bench::deck "size table $name: one test circuit a cell" $cells]
+            lappend rows [naptile::bench::rows $part [file join $relative $part.sp] $cells]
+        }
+        naptile::schematic::write [file join $bench $name.toml] [join $rows \n]
     }
     naptile::schematic::write [file join $bench cells.toml] [naptile::bench::cells $plan]
 

@@ -35,6 +35,10 @@ proc t::extraction_faults {log plan} {
                     set expected "$cell: $count dummies of one gate have gate, source and drain on $net, *"
                 }
             }
+            strings {
+                set net [naptile::kit::fact [dict get $row device] rail]
+                set expected "$cell: 2 dummies of one gate have gate, source and drain on $net, *"
+            }
             res {
                 set expected "$cell: 2 dummy segments have both ends on SUB, *"
             }

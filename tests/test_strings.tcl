@@ -236,7 +236,7 @@ t::check "strings: six strings of 20 um gates lie within the latch-up reach" {
 }
 
 t::check "strings: bench ratios against the finger counts" {
-    set values [t::bench build/bench/sweep.sp]
+    set values [t::bench build/bench/sweep_strings.sp]
     foreach {figure ratio} {sweep_string_n3_out1 1.0 sweep_string_n3_out2 1.0 sweep_string_plvt 2.0
             sweep_string_single 1.0 sweep_string_p_long 0.5} {
         t::expect {[dict exists $values ${figure}_ratio]} "no ${figure}_ratio printed"

@@ -161,11 +161,19 @@ t::check "tables: the input current of a mirror is its input units at the unit c
 }
 
 t::check "tables: each mirror and quad of a table has its sign-off row" {
-    set text [naptile::bench::rows sizes build/bench/sizes.sp $t::plan]
+    set text {}
+    dict for {part cells} [naptile::bench::parts sizes $t::plan] {
+        append text [naptile::bench::rows $part build/bench/$part.sp $cells]
+    }
     dict for {cell row} $t::plan {
         switch -- [dict get $row kind] {
             mirror {
                 set row "\[\[spec\]\]\nname = \"${cell}_ratio\"\nfigure = \"sizes.${cell}_err_pct\"\nmax = 0.5\n"
+            }
+            strings {
+                set outputs [lrange [naptile::port_names $row] 1 end-1]
+                set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower [lindex $outputs end]]"}]
+                set row "\[\[spec\]\]\nname = \"${figure}_ratio\"\nfigure = \"sizes_strings.${figure}_err_pct\"\nmax = 0.1\n"
             }
             quad {
                 set row "\[\[spec\]\]\nname = \"${cell}_offset\"\nfigure = \"sizes.${cell}_vos_mv\"\nmax = 0.2\n"

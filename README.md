@@ -166,7 +166,7 @@ A size table written as `primitives/sizes.tbl` is built with `make SIZES=path/to
 | `spice/` | the schematic netlist of each cell |
 | `xschem/` | the xschem symbol of each cell |
 | `ext/` | the flat extraction that the layout checks read |
-| `bench/` | a testbench of every cell of the table (`name.sp`) and its sign-off rows (`name.toml`, `cells.toml`) |
+| `bench/` | a testbench of every cell of the table (`name.sp`, and `name_strings.sp` for its string mirrors) and its sign-off rows (`name.toml`, `cells.toml`) |
 | `primitives.log` | Magic's output of the build |
 
 Building one table leaves `build/` and every other table's folder as they were, and `make` of the reference tables leaves `build/name/` alone, so each table is built once and stays until `make clean SIZES=path/to/name.tbl` (or `make distclean`, which removes every build). A table builds one folder. Its name must be a lower-case identifier and may not be that of a folder of the reference build (such as `lef` or `bench`), and its cells may not take the name of a reference cell, because a Magic session or a deck that reads both folders would then find two cells of one name. The leaf cells of the folder take the table's name as a prefix (`mine_unit_nfet_01v8_w2000_l4000_s1`, `mine_ring_ptap_corner`) for the same reason: Magic, finding one cell name in two folders on relative paths, renames one of them (`Cell name conflict`), and a `writeall` then leaves the other cell's `.mag` naming a file that does not exist.
