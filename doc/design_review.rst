@@ -416,3 +416,65 @@ commit 295aabd, on the schematic, with IBIAS held at 20 nA.
        ``inbuf_offset`` missed (5.24 mV sigma against 0.33 mV), and the
        systematic offset reaches 4.68 mV at fs_hot, so the budget is broken
        (report "Input buffer on schematic", section Offset)
+
+Review of build step 4: matched devices
+---------------------------------------
+
+Findings 21, 22 and 25 of the review of build step 4 concern the matched
+devices of the reference mirrors and of the IB source with its twin. The
+library now draws such devices as string mirrors (kind ``strings``), and the
+reference rows ``string_n1to1`` and ``string_p1to1to1`` are signed off with
+the primitive library. The blocks that use them (``refs``, and the IB source
+in the input buffer's layout) are not built yet, so the rows of the
+specification that the findings name are still on the pending list. Figures
+are from ``signoff run signoff/primitives.toml`` at commit 792f750 (report
+"String mirrors").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix in the plan
+     - test or run that covers it
+     - status
+   * - 21, reference matching budget
+     - high
+     - systematic part at most 0.1 %, random part at most 0.14 % sigma,
+       matched devices near 0.07 % each
+     - rows ``string_n1to1_ratio``, ``string_p1to1to1_out1_ratio`` and
+       ``string_p1to1to1_out2_ratio`` (at most 0.1 % at every CI corner)
+       and their sigma rows over 40 samples; ``iref_systematic`` and
+       ``iref_random`` arrive with ``refs``
+     - the library's part is met: ratio errors at the solver's precision
+       on the extracted layout, ratio sigma 0.098 % (nMOS) and 0.099 % and
+       0.074 % (pMOS outputs), that is about 0.07 % a device; the block rows
+       stay pending
+   * - 22, device budget of the CI transients
+     - high
+     - gates of 20 um in few series gates, about 150 MOS in the reference
+       strings
+     - device count of each string mirror in the report "String mirrors"
+     - open: the two reference string mirrors hold 259 active gates and 4
+       dummies, because N1 must be drawn in two fingers and N0 must then
+       be drawn in two fingers of the same width (see below)
+   * - 25, gm/ID of the matched devices
+     - high
+     - strong inversion with long L, nfet 4/800 um and pfet 8/660 um
+     - the string mirrors' sigma rows and the diode voltages at the CI
+       corners (``sh runs/strings_headroom.sh``)
+     - met in the library: at 20 nA the nfet strings sit at 0.70 to 0.76 V
+       with gm/ID of 8.5 to 10.4 per volt and the pfet strings at 1.17 to
+       1.34 V with 7.3 to 8.5 per volt over the CI corners, against the
+       plan's 9.7 and 7.9 at tt
+
+N1 in parallel fingers, as the plan asks so that the fault
+``iref_minus_finger`` can remove one, cannot be matched to a single N0
+string of twice the width. Two parallel nfet_01v8 strings of 40 gates of
+2/20 um against one string of 40 gates of 4/20 um err by -5.4 to -9.4 % over
+the five process corners at 20 nA (``sh runs/strings_width.sh``). N0 is
+therefore drawn in two fingers as well, which doubles the nMOS gate count to
+160 and puts the reference strings at about 260 MOS against the 150 of the
+device budget. The CI cost of that count is to be measured when ``refs``
+and the INL bench exist.

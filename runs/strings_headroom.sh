@@ -1,9 +1,10 @@
 #!/bin/sh
 # sh runs/strings_headroom.sh
-# the diode voltage of each reference string mirror at its design current
-# and the change of its output current when the output drain sits 0.4 V
-# from the rail rather than at the diode voltage, at the CI corners, on the
-# schematic netlists of build/spice
+# the diode voltage and gm/ID of each reference string mirror at its design
+# current, and the change of its output current when the output drain sits
+# 0.4 V from the rail rather than at the diode voltage, at the CI corners,
+# on the schematic netlists of build/spice; gm/ID from a 1 % step of the
+# input current
 set -e
 run=build/strings_headroom
 mkdir -p $run
@@ -31,10 +32,17 @@ let n_vgs = v(nin)
 let n_err_pct = (-i(vnout) / 20n - 1) * 100
 let p_vsg = 1.8 - v(pin)
 let p_err_pct = (i(vpout) / 20n - 1) * 100
-print n_vgs n_err_pct p_vsg p_err_pct
+alter Inin dc=20.2n
+alter Ipin dc=20.2n
+op
+let n_gm_id = ln(1.01) / (v(nin) - op1.n_vgs)
+let p_gm_id = ln(1.01) / (1.8 - v(pin) - op1.p_vsg)
+print op1.n_vgs n_gm_id op1.n_err_pct op1.p_vsg p_gm_id op1.p_err_pct
 .endc
 .end
 DECK
-    (cd $run && ngspice -b $1.sp 2>&1) | grep -E '^(n_vgs|n_err_pct|p_vsg|p_err_pct) = ' | tr '\n' ' ' | sed "s/^/$1 $2 C: /"
-    echo
+    (cd $run && ngspice -b $1.sp > $1.log 2>&1) || { echo "ngspice failed at $1" >&2; exit 1; }
+    figures=$(grep -E '^(op[12]\.)*(n_vgs|n_gm_id|n_err_pct|p_vsg|p_gm_id|p_err_pct) = ' $run/$1.log | sed -E 's/^(op[12]\.)*//')
+    [ $(echo "$figures" | wc -l) -eq 6 ] || { echo "figures missing at $1, see $run/$1.log" >&2; exit 1; }
+    echo "$1 $2 C:" $figures
 done

@@ -244,3 +244,13 @@ t::check "strings: bench ratios against the finger counts" {
         t::expect {abs($printed / $ratio - 1) < 1e-6} "$figure ratio $printed, by hand $ratio"
     }
 }
+
+t::check "strings: string_n1to1 centroids against a hand calculation" {
+    # ABBA over 160 columns from slot 1 at a pitch of 2000 + 600 nm, so that
+    # both groups' mean slot is 80.5; every gate starts 60 + 170 + 100 nm up
+    set x [expr {80.5 * 2600}]
+    set line [exec python3 checks/layout.py --only centroid string_n1to1]
+    t::expect {[regexp {IN/VSS at \((\S+), (\S+)\) nm} $line -> x1 y1]} "no IN group in: $line"
+    t::expect {[regexp {OUT/VSS at \((\S+), (\S+)\) nm} $line -> x2 y2]} "no OUT group in: $line"
+    t::expect {$x1 == $x && $x2 == $x && $y1 == 330 && $y2 == 330} "IN at $x1 $y1, OUT at $x2 $y2, by hand $x 330"
+}

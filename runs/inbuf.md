@@ -42,3 +42,5 @@ At tt the block draws 2.00 uA against the plan's 1.8 uA (1.2 uA for the buffer a
 ## Run times
 
 On the 8-core machine, `signoff run signoff/channel.toml` took 6 minutes of wall time on 7 cores at commit 295aabd, 354 s of it in the spec check. One loop point (three electrode currents, four AC sweeps) takes about 7 s of one core, so the 240 points of the five CI corners take about 28 minutes of one core. Every AC sweep solves the operating point again, and that solution falls back on gmin stepping, which costs most of the time. Without the `itl1=1000` option of the amplifier-only bench, every corner and state now converges.
+
+`.ci/run` on a fresh clone of main at commit fa0e505, with an empty environment and limited to two cores (`taskset -c 0,1`), ended with status 0 after 26 minutes 12 seconds. Its primitive and table sign-offs ended `SIGNOFF PASS`, and the channel ended `SIGNOFF OPEN`.
