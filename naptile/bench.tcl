@@ -38,8 +38,14 @@ proc naptile::bench::mirror {cell row} {
     return [dict create circuit $lines op $op]
 }
 
-# each output held at the voltage of IN; a row of two groups prints as a
-# mirror does, and one of three groups prints each output on its own
+# figure prefix of one output of a string mirror: a row of two groups prints
+# as a mirror does, and one of three groups prints each output on its own
+proc naptile::bench::output_figure {cell row output} {
+    set outputs [lrange [naptile::port_names $row] 1 end-1]
+    return [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower $output]"}]
+}
+
+# each output held at the voltage of IN
 proc naptile::bench::strings {cell row} {
     set fingers [dict get $row fingers]
     set a [lindex $fingers 0]
@@ -56,7 +62,7 @@ proc naptile::bench::strings {cell row} {
     set op {}
     foreach output $outputs b [lrange $fingers 1 end] {
         set name [string tolower $output]
-        set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_$name"}]
+        set figure [output_figure $cell $row $output]
         lappend nodes ${name}_$cell
         if {[ptype $row]} {
             lappend lines "V${name}_$cell ${name}_$cell hold_$cell 0"
@@ -245,7 +251,7 @@ proc naptile::bench::rows {name deck plan} {
                 set fingers [dict get $row fingers]
                 set outputs [lrange [naptile::port_names $row] 1 end-1]
                 foreach output $outputs b [lrange $fingers 1 end] {
-                    set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower $output]"}]
+                    set figure [output_figure $cell $row $output]
                     lappend printed ${figure}_dev_pct ${figure}_err_pct
                     lappend rows [spec ${figure}_ratio $name.${figure}_err_pct max 0.1 unit {"%"} \
                         about [quote "abs(I($output) / I(IN) / ($b/[lindex $fingers 0]) - 1), $output held at the voltage of IN"]]

@@ -61,11 +61,14 @@ proc naptile::schematic::strings {cell row} {
     set lines [list "* $cell: [dict get $row ratio] string mirror, strings of [dict get $row stack] gates" [header $cell $row]]
     set dummy [list $rail $rail $rail $rail [dict get $row device] [dict get $row w] [dict get $row l] 1]
     lappend lines {*}[stack dl {*}$dummy]
-    foreach fingers [dict get $row fingers] drain [lrange $ports 0 end-1] letter {a b c} {
+    set group 0
+    foreach fingers [dict get $row fingers] drain [lrange $ports 0 end-1] {
+        set letter [format %c [expr {97 + $group}]]
         for {set f 1} {$f <= $fingers} {incr f} {
             lappend lines {*}[stack $letter$f $drain IN $rail $rail [dict get $row device] \
                 [dict get $row w] [dict get $row l] [dict get $row stack]]
         }
+        incr group
     }
     lappend lines {*}[stack dr {*}$dummy]
     lappend lines ".ends $cell"

@@ -164,8 +164,6 @@ proc naptile::sizes::entry {where fields} {
                 fail $where "ratio [dict get $row ratio] has a group without fingers"
             }
             dict set row fingers $fingers
-            dict set row a [lindex $fingers 0]
-            dict set row b [tcl::mathop::+ {*}[lrange $fingers 1 end]]
             dict set row current [current $where $row]
         }
         device {

@@ -194,8 +194,7 @@ proc naptile::strings::build {cell row} {
     dict with frame {}
     set gate [lindex [naptile::leaf::gate_rows $l 1] 0]
     set middle [naptile::half $w]
-    set ring_edges [naptile::ring::inner {*}$ring_box]
-    lassign $ring_edges ix1 iy1 ix2 iy2
+    lassign $ring ix1 iy1 ix2 iy2
 
     for {set i 0} {$i <= $last} {incr i} {
         naptile::place $unit [expr {$i * $pitch}] 0
