@@ -37,6 +37,24 @@ CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' $(SIZES))
 
 all: $(BUILD)/primitives.stamp
 
+# the blocks place the reference primitives, so only the reference build has them
+BLOCKS = opamp
+ifeq ($(BUILD),build)
+all: build/blocks.stamp
+endif
+
+build/blocks.stamp: build/primitives.stamp naptile/block.tcl $(foreach block,$(BLOCKS),blocks/$(block)/build.tcl)
+	@rm -f $@
+	@for block in $(BLOCKS); do \
+		echo "magic: building block $$block into build/, log in build/$$block.log"; \
+		BUILD=build $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/$$block/build.tcl \
+			< /dev/null > build/$$block.log 2>&1 \
+			|| { sed -n '/^build: /,$$p' build/$$block.log | sed '1s/^build: //' | grep . \
+				|| tail -n 30 build/$$block.log; exit 1; }; \
+		grep '^built ' build/$$block.log; \
+	done
+	@touch $@
+
 # rewritten only when the list of tables changes, so that a new SIZES rebuilds
 $(BUILD)/sizes.list: FORCE
 	@mkdir -p $(BUILD)
@@ -63,6 +81,9 @@ test: all
 
 check-layout: all
 	$(PYTHON) checks/layout.py --build $(BUILD) $(CELLS)
+ifeq ($(BUILD),build)
+	$(PYTHON) checks/layout.py --build build --block $(BLOCKS)
+endif
 
 design-point:
 	$(TCLSH) scripts/design_point.tcl scripts/design_point.in signoff/corners-full.toml signoff/corners-ci.toml
@@ -74,7 +95,7 @@ signoff: all
 # the views of the tables in SIZES; distclean removes every build
 clean:
 ifeq ($(BUILD),build)
-	rm -rf $(addprefix build/,mag gds lef spice xschem ext bench primitives.log primitives.stamp sizes.list)
+	rm -rf $(addprefix build/,mag gds lef spice xschem ext bench primitives.log primitives.stamp sizes.list blocks.stamp $(addsuffix .log,$(BLOCKS)))
 else
 	rm -rf $(BUILD)
 endif

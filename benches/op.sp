@@ -1,4 +1,7 @@
 * op bench: operating point of the integrator amplifier, tail headroom and saturation margins
+* a template: benches/op.tcl fills in the marked lines for the netlist that signoff gives
+.include @HEADER@
+.include @NETLIST@
 
 .param vagnd=0.8 ibias=20n
 
@@ -28,16 +31,10 @@ foreach shift -0.47 0 0.47
   if $shift = 0
     let tail_vsd = vsd
   end
-  * drain-side gate of every group that must saturate
-  let m_tail = abs(@m.xdut.xtail.xu0_1_1.msky130_fd_pr__pfet_01v8[vds]) - max(abs(@m.xdut.xtail.xu0_1_1.msky130_fd_pr__pfet_01v8[vdsat]), floor)
-  let m_quad_a = abs(@m.xdut.xquad.xu0_2_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - max(abs(@m.xdut.xquad.xu0_2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]), floor)
-  let m_quad_b = abs(@m.xdut.xquad.xu0_1_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - max(abs(@m.xdut.xquad.xu0_1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]), floor)
-  let m_load = abs(@m.xdut.xload.xu0_2_4.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xload.xu0_2_4.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_stage = abs(@m.xdut.xstage.xu_1.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xstage.xu_1.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_source = abs(@m.xdut.xsource.xu0_1_1.msky130_fd_pr__pfet_01v8[vds]) - max(abs(@m.xdut.xsource.xu0_1_1.msky130_fd_pr__pfet_01v8[vdsat]), floor)
+  * every device that must saturate, found by its nets in benches/op.tcl
+@PROBES@
   echo "shift $shift"
-  print v(out) vsd m_tail m_quad_a m_quad_b m_load m_stage m_source
-  let least = min(min(min(m_tail, m_quad_a), min(m_quad_b, m_load)), min(m_stage, m_source))
+  print v(out) vsd least
   if least < margin
     let margin = least
   end
@@ -50,8 +47,8 @@ print sat_margin_mv
 * branch currents with the output at VAGND
 alter vshift dc = 0
 op
-let first_stage_ua = 4e6 * (abs(@m.xdut.xquad.xu0_1_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xquad.xu0_2_1.msky130_fd_pr__pfet_01v8_lvt[id]))
-let second_stage_ua = 1e6 * abs(@m.xdut.xstage.xu_1.msky130_fd_pr__nfet_01v8[id])
+let first_stage_ua = 1e6 * (@FIRST@)
+let second_stage_ua = 1e6 * (@SECOND@)
 let idd_ua = -i(vdd) * 1e6
 print first_stage_ua
 print second_stage_ua

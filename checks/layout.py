@@ -268,7 +268,10 @@ def group_name(key):
 
 
 def check_centroid(cell, build):
-    extraction = read_extraction(build / "ext" / f"{cell}.ext")
+    return centroid_verdict(read_extraction(build / "ext" / f"{cell}.ext"))
+
+
+def centroid_verdict(extraction):
     units = units_of(extraction)
     groups = defaultdict(list)
     for unit in units:
@@ -314,7 +317,10 @@ def line_ends(lines, first, last, axis, nm):
 
 
 def check_row_ends(cell, build):
-    extraction = read_extraction(build / "ext" / f"{cell}.ext")
+    return row_ends_verdict(read_extraction(build / "ext" / f"{cell}.ext"))
+
+
+def row_ends_verdict(extraction):
     units = units_of(extraction)
     if len(units) == 1:
         return None, f"single device ({group_name(units[0].key)}), no row to judge"
@@ -354,14 +360,16 @@ def check_ring(cell, build):
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
-    tap = region("tap")
-    diff = region("diff")
-    devices = (region("poly") & diff) + region("poly_res") + region("capm")
+    return ring_verdict(path, layout.dbu, region("tap"), region("diff"), region("poly"), region("poly_res"),
+                        region("capm"), region("licon"))
+
+
+def ring_verdict(path, um, tap, diff, poly, poly_res, capm, licon):
+    devices = (poly & diff) + poly_res + capm
     devices.merge()
     if devices.is_empty():
         raise Unjudged(f"no device shapes (gates, resistor bodies, capacitor plates) in {path}")
 
-    um = layout.dbu
     if tap.is_empty():
         if diff.is_empty():
             return None, ("no guard ring and no diffusion device (capacitor plates or resistor bodies only), "
@@ -392,7 +400,7 @@ def check_ring(cell, build):
         "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
         "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
     }
-    contacts = region("licon") & tap
+    contacts = licon & tap
     counts = {side: (contacts & db.Region(box)).count() for side, box in sides.items()}
     for side, count in counts.items():
         if count == 0:
@@ -403,7 +411,116 @@ def check_ring(cell, build):
                   + ", ".join(f"{side} {count}" for side, count in counts.items()))
 
 
+# a block: primitives placed as subcells inside the block's own ring, a
+# placed primitive being a subcell with an extraction of its own in the build.
+# Each placed primitive is judged as its own cell is, on the devices of the block's
+# flat extraction that lie in its box, with every net that also reaches a
+# device outside the box taken as a port; the block's ring is the tap that no
+# placed primitive holds, and it must enclose every device of the block.
+def read_block(cell, build):
+    path = build / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        raise Unjudged(f"no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Unjudged(f"{path} is not read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise Unjudged(f"{path} has no cell {cell}")
+    # a placed primitive is a subcell that the build extracted on its own
+    parts = []
+    for instance in top.each_inst():
+        if not (build / "ext" / f"{instance.cell.name}.ext").is_file():
+            continue
+        if instance.is_regular_array():
+            raise Unjudged(f"{path}: array instance of {instance.cell.name}, which the block check does not read")
+        parts.append(instance)
+    if not parts:
+        raise Unjudged(f"{path}: cell {cell} places no built primitive (no subcell with an extraction in {build / 'ext'}), so it is no block")
+    parts.sort(key=lambda instance: (instance.cell.name, instance.bbox().left, instance.bbox().bottom))
+    named = []
+    counts = defaultdict(int)
+    for instance in parts:
+        counts[instance.cell.name] += 1
+    seen = defaultdict(int)
+    for instance in parts:
+        seen[instance.cell.name] += 1
+        name = instance.cell.name
+        if counts[name] > 1:
+            name += f"#{seen[instance.cell.name]}"
+        named.append((name, instance))
+    return path, layout, top, named
+
+
+def block_parts(cell, build):
+    path, layout, top, named = read_block(cell, build)
+    extraction = read_extraction(build / "ext" / f"{cell}.ext")
+    unit_nm = extraction.nm * 1000 * layout.dbu  # extraction units in database units
+    owner = {}
+    for index, device in enumerate(extraction.devices):
+        x, y = device.x * unit_nm, device.y * unit_nm
+        holders = [name for name, instance in named if instance.bbox().contains(db.Point(round(x), round(y)))]
+        if len(holders) != 1:
+            where = f"({nm_text(device.x * extraction.nm)}, {nm_text(device.y * extraction.nm)}) nm"
+            if not holders:
+                raise Unjudged(f"{short(device.model)} device at {where} of {cell} lies in no placed primitive")
+            raise Unjudged(f"{short(device.model)} device at {where} of {cell} lies in "
+                           f"{' and '.join(holders)}")
+        owner[index] = holders[0]
+    parts = []
+    for name, instance in named:
+        inside = [i for i, holder in owner.items() if holder == name]
+        if not inside:
+            raise Unjudged(f"{name} of {cell} holds no extracted device")
+        outside_nets = set()
+        for i, device in enumerate(extraction.devices):
+            if owner[i] != name:
+                outside_nets.update(device.ends)
+                outside_nets.update(device.others)
+                if device.gate is not None:
+                    outside_nets.add(device.gate)
+        ports = set(extraction.ports) | outside_nets
+        parts.append((name, instance, Extraction(extraction.path, extraction.nm, ports,
+                                                 [extraction.devices[i] for i in inside])))
+    return path, layout, top, parts
+
+
+def block_centroid(cell, build):
+    _, _, _, parts = block_parts(cell, build)
+    return [(f"{cell}/{name}", *centroid_verdict(part)) for name, _, part in parts]
+
+
+def block_row_ends(cell, build):
+    _, _, _, parts = block_parts(cell, build)
+    return [(f"{cell}/{name}", *row_ends_verdict(part)) for name, _, part in parts]
+
+
+def block_ring(cell, build):
+    path, layout, top, named = read_block(cell, build)
+
+    def region_of(name, cell_, trans=None):
+        region = db.Region(cell_.begin_shapes_rec(layout.layer(*LAYERS[name])))
+        if trans is not None:
+            region.transform(trans)
+        return region.merged()
+
+    names = ("tap", "diff", "poly", "poly_res", "capm", "licon")
+    results = []
+    held = db.Region()
+    for name, instance in named:
+        regions = [region_of(layer, instance.cell, instance.cplx_trans) for layer in names]
+        held += regions[0]
+        results.append((f"{cell}/{name}", *ring_verdict(path, layout.dbu, *regions)))
+    whole = [region_of(layer, top) for layer in names]
+    own_tap = (whole[0] - held).merged()
+    results.append((cell, *ring_verdict(path, layout.dbu, own_tap, *whole[1:])))
+    return results
+
+
 RUN = {"centroid": check_centroid, "row-ends": check_row_ends, "ring": check_ring}
+BLOCK_RUN = {"centroid": block_centroid, "row-ends": block_row_ends, "ring": block_ring}
 
 
 def main():
@@ -412,6 +529,8 @@ def main():
                         help="build folder holding ext/CELL.ext and gds/CELL.gds")
     parser.add_argument("--only", default=",".join(CHECKS),
                         help="comma-separated checks out of " + ", ".join(CHECKS))
+    parser.add_argument("--block", action="store_true",
+                        help="the cells are blocks: each placed primitive is judged in place, and the block's own ring")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args()
     chosen = arguments.only.split(",")
@@ -423,12 +542,16 @@ def main():
     for cell in arguments.cells:
         for name in chosen:
             try:
-                passed, message = RUN[name](cell, arguments.build)
+                if arguments.block:
+                    verdicts = BLOCK_RUN[name](cell, arguments.build)
+                else:
+                    verdicts = [(cell, *RUN[name](cell, arguments.build))]
             except Unjudged as error:
-                passed, message = False, str(error)
-            status = {True: "pass", False: "FAIL", None: "n/a"}[passed]
-            failed |= passed is False
-            print(f"{name} {status} {cell}: {message}")
+                verdicts = [(cell, False, str(error))]
+            for where, passed, message in verdicts:
+                status = {True: "pass", False: "FAIL", None: "n/a"}[passed]
+                failed |= passed is False
+                print(f"{name} {status} {where}: {message}")
     return 1 if failed else 0
 
 

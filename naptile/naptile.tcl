@@ -10,6 +10,6 @@ namespace eval naptile {
 
 # the drawing procedures need magic only when they are called, so tclsh
 # loads them too for the frames that the size reader checks
-foreach part {kit models ports sizes arrange schematic symbol bench draw leaf ring mirror strings device quad mim res build} {
+foreach part {kit models ports sizes arrange schematic symbol bench draw leaf ring mirror strings device quad mim res build block} {
     source [file join $naptile::here $part.tcl]
 }

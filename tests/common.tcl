@@ -144,3 +144,17 @@ proc t::wrdata {name rows} {
     close $out
     return $path
 }
+
+# runs checks/layout.py, returns its exit status and printed lines
+proc t::layout {args} {
+    set status 0
+    if {[catch {exec python3 checks/layout.py {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error "checks/layout.py did not run: $output"
+        }
+        set status $code
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $status [split $output \n]]
+}

@@ -1,19 +1,5 @@
 # layout checks on the built cells and on written cases
 
-# runs checks/layout.py, returns its exit status and printed lines
-proc t::layout {args} {
-    set status 0
-    if {[catch {exec python3 checks/layout.py {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error "checks/layout.py did not run: $output"
-        }
-        set status $code
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $status [split $output \n]]
-}
-
 # a build folder holding the case as ext/CASE.ext or, from its rectangles, gds/CASE.gds
 proc t::case_build {case} {
     set build [t::tempdir]

@@ -1,16 +1,16 @@
 # naptile
 
-    make                             # every layout, schematic netlist, LEF and symbol of the library, into build/
+    make                             # every layout, schematic netlist, LEF and symbol of the library, and the block layouts, into build/
     make SIZES=path/to/name.tbl      # the same for a size table of one's own, into build/name/
     make test                        # the project's own tests
-    make check-layout                # centroid, row-end dummy and guard-ring checks of every built cell
+    make check-layout                # centroid, row-end dummy and guard-ring checks of every built cell and block
     make design-point                # LSB, swing, ferrocene peaks, and Iref and frame margin at every full corner
 
 naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`). Small leaf cells, painted box by box by the package's own procedures, are tiled into parameterised analog primitives. The primitives will in turn build one readout channel of the dual-slope current-to-digital converter of "Active CMOS Sensor Array for Electrochemical Biomolecular Detection" (section III.B).
 
 ## Tools
 
-The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT` is not set, but Magic's start command and the `.lib` line of an ngspice deck below need it in the environment (`export PDK_ROOT=/opt/pdk` for a kit installed there). The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
+The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT` is not set, but Magic's start command and the `.lib` line of an ngspice deck below need it in the environment (`export PDK_ROOT=/opt/pdk` for a kit installed there). The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet; of its blocks, the integrator amplifier is laid out and the input buffer is not. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -253,12 +253,18 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 
 | bench | prints | row |
 |---|---|---|
-| `benches/op.sp` | follower with its output at VAGND - 0.47 V, VAGND and VAGND + 0.47 V: `tail_vsd_mv`, `sat_margin_mv` (Vds less the larger of Vdsat and 4 UT, the least over every device), the stage currents and the supply | `opamp_headroom` of the project's configuration, above 0 at every CI corner |
+| `benches/op.tcl` with `benches/op.sp` | follower with its output at VAGND - 0.47 V, VAGND and VAGND + 0.47 V: `tail_vsd_mv`, `sat_margin_mv` (Vds less the larger of Vdsat and 4 UT, the least over every device that must saturate), `saturating_devices`, the stage currents and the supply | `opamp_headroom` of the project's configuration, above 0 at every CI corner |
 | `benches/dcgain.sp` | `gain_db` at 1 Hz with the output held by a DC servo at the row's `vout` | `dc_gain` |
 | `benches/offset.sp` | `vos_mv` of the follower at VAGND | `offset_sigma`, 40 samples |
 | `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, and `inbuf` with the Randles model on IN, at electrode currents of -50, 0 and +50 nA; `vint_error_mv` (the deck quits with an error past 10 mV), `in_error_mv`, and both loop gains by Tian's probe into `loop_0` to `loop_2` and `loop_in_0` to `loop_in_2`, which `checks/margin.tcl ... -as pm_in ...` reads | `phase_margin`, `input_phase_margin` |
 
 The buffer's outputs go to N in states 1 to 3 and to the dump node at VAGND in state 0, and 50 fF on N stands in for the steering switches. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+
+The extraction renumbers every device, so the `op` bench is a script, `benches/op.tcl`, which signoff runs with the netlist of each run (`command` with `cell = "opamp"` in `signoff/channel.toml`). It reads the schematic's subcircuits or the flat extracted cell, finds every MOS with a diffusion end on one of the amplifier's signal nets (INN, INP, OUT, IBIAS, TAIL, DA, DB, CZ) that is not diode-connected and not a dummy, and writes those devices' probes into the deck `benches/op.sp` at its marked lines. That is the drain-side gate of every unit that must saturate, 111 devices of the amplifier, where the former deck read one named device of each group.
+
+### Layout of the amplifier
+
+`blocks/opamp/build.tcl`, which `make` runs after the primitives, places the seven built cells of the schematic as subcells (the instance names of the schematic) and joins them on metal 3 (horizontal runs) and metal 4 (vertical runs), which no primitive but the MiM array uses, with a via stack at each pin, inside the block's own closed p-tap ring on VSS. The ports are metal-4 squares labelled in the top cell over the ring's lower and upper bands: INN, INP, OUT and VSS below, IBIAS and VDD above. It writes `build/mag/opamp.mag`, `build/gds/opamp.gds`, `build/lef/opamp.lef` (committed as `lef/opamp.lef`) and the flat extraction `build/ext/opamp.ext`, and checks the block with Magic's full rule deck as the primitives are checked. The procedures are `naptile/block.tcl`: `put` places a cell by its box, `at` finds a point on a pin of a placed cell from the cell's LEF view, `path` draws a run of points or pins, and `ring` and `pin` draw the ring and the ports. `python3 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks on the block are in the report "Layout of the integrator amplifier".
 
 ## Input buffer
 
@@ -287,6 +293,8 @@ The gates of a string, single-gate columns linked in series on metal, form one u
 
 A missing file, an empty device list and an extraction line that is not read each fail the check with their own message. A cell of one unit has no row to judge, and a cell with neither a ring nor a diffusion device has no ring to judge. Both are printed as `n/a`.
 
+`python3 checks/layout.py --block opamp` judges a block. A placed primitive is a subcell of the block's GDS with an extraction of its own in `build/ext`. Each device of the block's flat extraction is assigned to the placed primitive whose box holds it, and every placed primitive is judged by the centroid and row-ends checks on its own devices, with the block's nets and with every net that also reaches a device outside its box taken as a port; the ring check judges the tap of each placed primitive in place. The block's own ring is the tap that no placed primitive holds, and it must be one closed loop with contacts on all four sides around every device of the block. A device that lies in no placed primitive, or in two, fails the check, and a cell that places no built primitive is no block. `make check-layout` runs the block checks after the cell checks. Lines name the block and the placed cell (`centroid pass opamp/quad_plvt_long: ...`), with `#2`, `#3` after cells placed more than once.
+
 ## Phase margin
 
 `tclsh checks/margin.tcl FILE...` reads loop gains written by ngspice's `wrdata`, one complex vector a file as rows of frequency, real and imaginary part, and prints `pm_deg`, `pm_hz` and `crossings`. One header row starting with `frequency`, as written under `set wr_vecnames`, is skipped. A relative name is read from `SIGNOFF_DIR` when it is set. The loop gain T carries the sign that makes a negative-feedback loop positive real at low frequency, and its phase is unwrapped from the first row, whose principal value lies in (-180, 180] degrees.
@@ -313,12 +321,12 @@ Every argument is checked before a file is read. The script fails on no argument
 |---|---|
 | `naptile/` | the Tcl package: kit table, model limits, port lists, size table reader, arrangement, schematic, symbol and bench writers, painting, leaf cells, guard ring, tilers, build procedures |
 | `primitives/` | reference size table, size sweep, the Magic build script and `plan.tcl`, which reads the tables for `make` before Magic starts |
-| `scripts/` | random size-table draw, table of the MOS model limits, design-point study and its inputs |
-| `checks/` | layout checks of the built cells (`checks/layout.py`), read from `build/ext` and `build/gds`, the phase margin of loop-gain files (`checks/margin.tcl`), and the input buffer's INL share (`checks/inl_share.tcl`) and frame settling (`checks/settling.tcl`) |
-| `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows |
+| `scripts/` | random size-table draw, table of the MOS model limits, design-point study and its inputs, and the layout picture of a built GDS (`scripts/render_layout.py`) |
+| `checks/` | layout checks of the built cells and blocks (`checks/layout.py`), read from `build/ext` and `build/gds`, the phase margin of loop-gain files (`checks/margin.tcl`), and the input buffer's INL share (`checks/inl_share.tcl`) and frame settling (`checks/settling.tcl`) |
+| `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows, and `benches/op.tcl`, which writes the op bench's deck for each netlist |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
-| `blocks/` | hand-written schematics of the channel's blocks, one folder a block |
+| `blocks/` | hand-written schematics of the channel's blocks, one folder a block, and the layout script of each block laid out (`blocks/opamp/build.tcl`) |
 | `doc/` | design review table and block rules |
 | `runs/` | short reports of runs, each naming its command and commit |
