@@ -3,8 +3,9 @@ Block rules
 
 The channel is assembled from the primitives of the library. The integrator
 amplifier ``opamp`` and the input buffer ``inbuf`` exist as schematics
-(``blocks/opamp/opamp.spice``, ``blocks/inbuf/inbuf.spice``); their layouts
-and the other blocks are not built yet. The rules below are binding for
+(``blocks/opamp/opamp.spice``, ``blocks/inbuf/inbuf.spice``); the amplifier
+is laid out (``blocks/opamp/build.tcl``), and the input buffer's layout and
+the other blocks are not built yet. The rules below are binding for
 their design and come from the plan and its design review, where each has a
 case that breaks without it. A block is finished only when its bench shows the
 rule held.
@@ -126,9 +127,12 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - not built
    * - integrator amplifier and input quad
      - 2500 um2
-     - 3003 um2 in six cells: ``quad_plvt_long`` 1136, ``mirror_p1to60``
-       748, ``mirror_p1to40`` 518, ``mirror_n1to1_wide`` 454, ``res_xhigh``
-       111 and ``device_n_short`` 36 um2
+     - 3478 um2 in sixteen cells (the figures ``CELL.area_um2`` of
+       ``signoff run signoff/primitives.toml`` at commit @C2@):
+       ``quad_plvt_long`` 1136, ten ``device_p_wide`` of 166,
+       ``mirror_n1to1_wide`` 465, ``res_xhigh`` 117, ``device_n_short`` 59
+       and ``device_p_diode`` 37 um2; the laid-out block with ``mim_2x2``,
+       its routing and its ring is 9287 um2
    * - input buffer, IB source and its twin
      - 3000 um2
      - not built
@@ -142,17 +146,18 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - about 29000 um2
      - the two parts drawn so far are 2061 um2 over their budget
 
-The integrator amplifier's cells exceed their share by 503 um2 and the
-compensation array by 1558 um2. The stretch row is not measured until the
-channel is laid out.
+The integrator amplifier's cells exceed their share by 978 um2 and the
+compensation array by 1558 um2. Each of the ten bias devices sits in its own
+ring, which is most of its 166 um2; the two bias mirrors that they replace
+held 1266 um2 in two rows but 102 MOS. The stretch row is not measured until
+the channel is laid out.
 
 Integrator amplifier
 --------------------
 
 ``opamp`` (ports INN, INP, OUT, IBIAS, VDD, VSS) is a two-stage Miller
 amplifier tiled from the library's cells. All currents are copied from IBIAS
-(20 nA nominal), which enters the diode units of two pMOS mirrors on the
-amplifier's VDD, 10 nA each.
+(20 nA nominal), which enters one pMOS diode on the amplifier's VDD.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +166,17 @@ amplifier's VDD, 10 nA each.
    * - instance
      - cell
      - role and size
-   * - ``Xtail``
-     - ``mirror_p1to40``
-     - tail current, 400 nA; pfet_01v8 units of W/L = 1/2 um
-   * - ``Xsource``
-     - ``mirror_p1to60``
-     - current-source load of the second stage, 600 nA
+   * - ``Xdiode``
+     - ``device_p_diode``
+     - the bias diode, pfet_01v8 W/L = 2/2 um at 20 nA
+   * - ``Xtail1`` to ``Xtail4``
+     - ``device_p_wide``
+     - tail current, about 375 nA at tt in four pfet_01v8 devices of W/L =
+       20/2 um
+   * - ``Xsource1`` to ``Xsource6``
+     - ``device_p_wide``
+     - current-source load of the second stage, about 570 nA at tt in six
+       devices of the same size
    * - ``Xquad``
      - ``quad_plvt_long``
      - input quad, four pfet_01v8_lvt units of W/L = 10/4 um a side (160
@@ -198,7 +208,96 @@ gives most of the offset: widening the load alone, with the short quad, gave
 1.70 mV.
 
 The figures of every bench at every CI corner are in the report "Integrator
-amplifier".
+amplifier" for the first bias, two mirrors of 1/2 um units (``mirror_p1to40``
+and ``mirror_p1to60``), and in the report "Layout of the integrator amplifier"
+for the present one. The plan (*naptile architecture*, section "Blocks") asks
+for the tail and second-stage sources in a few wide output devices, because
+the mirrors of unit gates were about 100 devices of every extracted frame. The
+ten output devices have W = 20 um against the diode's 2 um: at 10 um, the
+kit's width bins gave each device about half of five diodes' current (a tail
+of 197 nA at tt), and at 20 um the tail is 375 nA and the second stage 569 nA
+at tt, 360 to 380 nA and 549 to 577 nA over the CI corners (``signoff sim
+signoff/channel.toml op --corner C --schematic`` at commit @C2@). Tail and
+source follow one diode with one device size, so the second stage keeps the
+load's current density and no systematic offset appears.
+
+Layout
+~~~~~~
+
+.. image:: opamp.png
+   :alt: layout of the integrator amplifier
+
+The picture is drawn from ``build/gds/opamp.gds`` by ``python3
+scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png 1000`` at
+commit @C2@: n-well outlined in light blue, diffusion green, poly red, local
+interconnect violet, metal 1 blue, metal 2 pink, metal 3 teal, MiM plates
+brown and metal 4 gold. ``blocks/opamp/build.tcl`` places the sixteen cells
+of the schematic: the load ``mirror_n1to1_wide``, the second stage, Rc, three
+source devices and the diode in the lower row, the quad above them, the
+compensation array ``mim_2x2`` on the right, and the remaining seven bias
+devices in two rows above the quad. The nets run on metal 3 across and metal
+4 up and down, which no cell but the MiM array uses, and a closed p-tap ring
+on VSS surrounds the block. The bottom plate of the compensation array, the
+larger parasitic, is on OUT, which the second stage drives.
+
+.. list-table:: Ports of ``opamp`` (metal-4 squares over the ring, 1 um a side)
+   :header-rows: 1
+   :widths: 14 14 18 54
+
+   * - port
+     - direction
+     - place
+     - use
+   * - INN
+     - input
+     - lower edge
+     - inverting input, the quad's GA side
+   * - INP
+     - input
+     - lower edge
+     - non-inverting input (VAGND in the channel), the quad's GB side
+   * - OUT
+     - output
+     - lower edge
+     - amplifier output, VINT of the channel
+   * - IBIAS
+     - input
+     - upper edge
+     - bias current, 20 nA nominal, into the diode
+   * - VDD
+     - supply
+     - upper edge
+     - 1.8 V, the wells and sources of the pMOS devices
+   * - VSS
+     - ground
+     - lower edge
+     - the nMOS rings, Rc's ring and the block's ring
+
+.. list-table:: Figures on the extracted layout (C extraction, as in CI)
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - row
+     - tt
+     - worst CI corner
+     - run
+   * - ``dc_gain`` (at least 70 dB)
+     - 90.08 dB
+     - 89.78 dB, ss_cold
+     - @RUN@
+   * - ``opamp_headroom`` (at least 0 mV)
+     - 226.5 mV
+     - 211.7 mV, fs_hot
+     - @RUN@
+   * - ``offset_sigma`` (at most 2 mV, 40 samples)
+     - 1.25 mV
+     - tt only
+     - @RUN@
+   * - loop margin with the extracted amplifier, the input buffer on
+       schematic (``phase_margin`` needs at least 55 degrees)
+     - @PMTT@
+     - 75.84 degrees, ff_hot
+     - @RUN@; not judged by signoff until the input buffer is laid out
 
 
 Input buffer

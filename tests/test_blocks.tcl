@@ -29,13 +29,15 @@ proc t::block_lines {build cell} {
 t::check "blocks: every check passes on the opamp, each primitive judged in place" {
     lassign [t::layout --block opamp] code lines
     t::expect {$code == 0} "exit status $code: [join $lines { | }]"
-    # seven primitives, three checks each, and the block's own ring
-    t::expect {[llength $lines] == 22} "[llength $lines] lines: [join $lines { | }]"
-    t::expect {[lsearch -glob $lines "ring pass opamp: one closed loop around 165 device shapes*"] >= 0} \
+    # sixteen placed primitives, three checks each, and the block's own ring
+    t::expect {[llength $lines] == 49} "[llength $lines] lines: [join $lines { | }]"
+    t::expect {[lsearch -glob $lines "ring pass opamp: one closed loop around 70 device shapes*"] >= 0} \
         "no block ring line: [join $lines { | }]"
-    # the quad's two sides are told apart by the block's own nets
+    # cells placed more than once are numbered
+    t::expect {[lsearch -glob $lines "centroid pass opamp/device_p_wide#10: *"] >= 0} "no tenth device_p_wide"
+    # the quad's two sides are told apart by the block's own nets, whichever label names them
     set quad [lsearch -inline -glob $lines "centroid pass opamp/quad_plvt_long:*"]
-    t::expect {[regexp {pfet_01v8_lvt \S*DA\S* at .* pfet_01v8_lvt \S* at } $quad]} "quad: $quad"
+    t::expect {[regexp {pfet_01v8_lvt (\S+) at .* pfet_01v8_lvt (\S+) at } $quad -> a b] && $a ne $b} "quad: $quad"
 }
 
 t::check "blocks: a gap cut in the block's ring fails the ring check of the block alone" {
@@ -99,7 +101,7 @@ t::check "blocks: a block with no extraction fails" {
 t::check "blocks: the LEF view of the built opamp gives its box and its six pins, each with metal 4" {
     set view [naptile::block::view lef/opamp.lef]
     lassign [dict get $view box] x1 y1 x2 y2
-    t::expect {$x2 - $x1 == 131680 && $y2 - $y1 == 70340} "box [dict get $view box]"
+    t::expect {$x2 - $x1 == 133680 && $y2 - $y1 == 69340} "box [dict get $view box]"
     t::expect {[lsort [dict keys [dict get $view pins]]] eq {IBIAS INN INP OUT VDD VSS}} "pins [dict keys [dict get $view pins]]"
     # Magic writes every shape of a port's net under its pin; the port's own square is on metal 4
     foreach {pin shapes} [dict get $view pins] {

@@ -27,7 +27,8 @@ The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT
 | `mirror_n3to5`, `mirror_p3to5` | 3:5 mirror tiled as 6:10 in one row of 16 |
 | `device_n`, `device_p` | one unit alone in its guard ring, ports D, G, S and B, for device characterisation |
 | `mirror_n1to1_wide` | 1:1 nfet_01v8 mirror of units of four 2/5 um gates in series, the integrator amplifier's load |
-| `mirror_p1to40`, `mirror_p1to60` | pfet_01v8 mirrors of single 1/2 um gates, 1:40 and 1:60 in one row, the integrator amplifier's tail and second-stage source |
+| `mirror_p1to40`, `mirror_p1to60` | pfet_01v8 mirrors of single 1/2 um gates, 1:40 and 1:60 in one row, the first tail and second-stage source of the integrator amplifier, kept as library sizes |
+| `device_p_diode`, `device_p_wide` | one pfet_01v8 of W/L = 2/2 um and one of 20/2 um, the integrator amplifier's bias diode and its ten output devices |
 | `device_n_short` | one nfet_01v8 of W/L = 3/5 um, the integrator amplifier's second stage |
 | `quad_p`, `quad_plvt` | cross-coupled input quad of pfet_01v8 or pfet_01v8_lvt units, ABBA over BAAB, ports DA, DB, GA, GB, S and B |
 | `quad_plvt_long` | the lvt quad with units of 10/4 um, the integrator amplifier's input pair |
@@ -249,7 +250,7 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 
 ## Integrator amplifier
 
-`blocks/opamp/opamp.spice` is the schematic of the integrator amplifier `opamp` (ports INN, INP, OUT, IBIAS, VDD, VSS), written by hand from the library's cells: the `quad_plvt_long` input quad, the `mirror_n1to1_wide` load, the `device_n_short` common-source second stage, `mirror_p1to40` and `mirror_p1to60` for the tail and the second-stage source, both fed by IBIAS (20 nA), and Miller compensation by `mim_2x2` in series with `res_xhigh`. It holds no ideal element; its `.include` lines name the built netlists in `build/spice/`. The sizes and budgets are in the block rules (`doc/blocks.rst`), the figures at every CI corner in the report "Integrator amplifier".
+`blocks/opamp/opamp.spice` is the schematic of the integrator amplifier `opamp` (ports INN, INP, OUT, IBIAS, VDD, VSS), written by hand from the library's cells: the `quad_plvt_long` input quad, the `mirror_n1to1_wide` load, the `device_n_short` common-source second stage, one `device_p_diode` on IBIAS (20 nA) and ten `device_p_wide` copying it, four into the tail and six into the second stage, and Miller compensation by `mim_2x2` in series with `res_xhigh`. It holds no ideal element; its `.include` lines name the built netlists in `build/spice/`. The sizes and budgets are in the block rules (`doc/blocks.rst`), the figures at every CI corner in the report "Integrator amplifier".
 
 | bench | prints | row |
 |---|---|---|
@@ -260,11 +261,11 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 
 The buffer's outputs go to N in states 1 to 3 and to the dump node at VAGND in state 0, and 50 fF on N stands in for the steering switches. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
 
-The extraction renumbers every device, so the `op` bench is a script, `benches/op.tcl`, which signoff runs with the netlist of each run (`command` with `cell = "opamp"` in `signoff/channel.toml`). It reads the schematic's subcircuits or the flat extracted cell, finds every MOS with a diffusion end on one of the amplifier's signal nets (INN, INP, OUT, IBIAS, TAIL, DA, DB, CZ) that is not diode-connected and not a dummy, and writes those devices' probes into the deck `benches/op.sp` at its marked lines. That is the drain-side gate of every unit that must saturate, 111 devices of the amplifier, where the former deck read one named device of each group.
+The extraction renumbers every device, so the `op` bench is a script, `benches/op.tcl`, which signoff runs with the netlist of each run (`command` with `cell = "opamp"` in `signoff/channel.toml`). It reads the schematic's subcircuits or the flat extracted cell, finds every MOS with a diffusion end on one of the amplifier's signal nets (INN, INP, OUT, IBIAS, TAIL, DA, DB, CZ) that is not diode-connected and not a dummy, and writes those devices' probes into the deck `benches/op.sp` at its marked lines. That is the drain-side gate of every unit that must saturate, 21 devices of the amplifier, where the former deck read one named device of each group.
 
 ### Layout of the amplifier
 
-`blocks/opamp/build.tcl`, which `make` runs after the primitives, places the seven built cells of the schematic as subcells (the instance names of the schematic) and joins them on metal 3 (horizontal runs) and metal 4 (vertical runs), which no primitive but the MiM array uses, with a via stack at each pin, inside the block's own closed p-tap ring on VSS. The ports are metal-4 squares labelled in the top cell over the ring's lower and upper bands: INN, INP, OUT and VSS below, IBIAS and VDD above. It writes `build/mag/opamp.mag`, `build/gds/opamp.gds`, `build/lef/opamp.lef` (committed as `lef/opamp.lef`) and the flat extraction `build/ext/opamp.ext`, and checks the block with Magic's full rule deck as the primitives are checked. The procedures are `naptile/block.tcl`: `put` places a cell by its box, `at` finds a point on a pin of a placed cell from the cell's LEF view, `path` draws a run of points or pins, and `ring` and `pin` draw the ring and the ports. `python3 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks on the block are in the report "Layout of the integrator amplifier".
+`blocks/opamp/build.tcl`, which `make` runs after the primitives, places the sixteen built cells of the schematic as subcells (with the instance names of the schematic) and joins them on metal 3 (horizontal runs) and metal 4 (vertical runs), which no primitive but the MiM array uses, with a via stack at each pin, inside the block's own closed p-tap ring on VSS. The ports are metal-4 squares labelled in the top cell over the ring's lower and upper bands: INN, INP, OUT and VSS below, IBIAS and VDD above. It writes `build/mag/opamp.mag`, `build/gds/opamp.gds`, `build/lef/opamp.lef` (committed as `lef/opamp.lef`) and the flat extraction `build/ext/opamp.ext`, and checks the block with Magic's full rule deck as the primitives are checked. The procedures are `naptile/block.tcl`: `put` places a cell by its box, `at` finds a point on a pin of a placed cell from the cell's LEF view, `path` draws a run of points or pins, and `ring` and `pin` draw the ring and the ports. `python3 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks on the block are in the report "Layout of the integrator amplifier".
 
 ## Input buffer
 
