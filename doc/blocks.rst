@@ -81,11 +81,12 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - measured
    * - integrator amplifier, first stage
      - 0.8 uA
-     - 0.397 uA at tt (``op`` bench)
+     - 0.375 uA at tt (``op`` bench on the extracted layout, commit
+       87feacb)
    * - integrator amplifier, second stage and its bias
      - 1.0 uA
-     - 0.621 uA at tt: 0.601 uA second stage and 20 nA in the two bias
-       diodes (``op`` bench, idd 1.019 uA less the first stage)
+     - 0.589 uA at tt: 0.569 uA second stage and 20 nA in the bias diode
+       (``op`` bench, idd 0.964 uA less the first stage, commit 87feacb)
    * - input buffer amplifier and its bias
      - 1.2 uA
      - about 1.34 uA at tt (``inbuf_dc`` bench, block supply less IB, its
@@ -105,8 +106,9 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      -
    * - at ff_hot with res low (x 1.48)
      - 7.1 uA
-     - the integrator amplifier draws 1.516 uA at ff_hot with IBIAS at
-       29.7 nA
+     - the integrator amplifier drew 1.516 uA at ff_hot with IBIAS at
+       29.7 nA with its first bias mirrors (report "Integrator amplifier");
+       not run again with the present bias
 
 .. list-table:: Area budget (stretch row, 30000 um2)
    :header-rows: 1
@@ -128,7 +130,7 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
    * - integrator amplifier and input quad
      - 2500 um2
      - 3478 um2 in sixteen cells (the figures ``CELL.area_um2`` of
-       ``signoff run signoff/primitives.toml`` at commit @C2@):
+       ``signoff run signoff/primitives.toml`` at commit 87feacb):
        ``quad_plvt_long`` 1136, ten ``device_p_wide`` of 166,
        ``mirror_n1to1_wide`` 465, ``res_xhigh`` 117, ``device_n_short`` 59
        and ``device_p_diode`` 37 um2; the laid-out block with ``mim_2x2``,
@@ -217,7 +219,7 @@ ten output devices have W = 20 um against the diode's 2 um: at 10 um, the
 kit's width bins gave each device about half of five diodes' current (a tail
 of 197 nA at tt), and at 20 um the tail is 375 nA and the second stage 569 nA
 at tt, 360 to 380 nA and 549 to 577 nA over the CI corners (``signoff sim
-signoff/channel.toml op --corner C --schematic`` at commit @C2@). Tail and
+signoff/channel.toml op --corner C --schematic`` at commit 87feacb). Tail and
 source follow one diode with one device size, so the second stage keeps the
 load's current density and no systematic offset appears.
 
@@ -229,7 +231,7 @@ Layout
 
 The picture is drawn from ``build/gds/opamp.gds`` by ``python3
 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png 1000`` at
-commit @C2@: n-well outlined in light blue, diffusion green, poly red, local
+commit 87feacb: n-well outlined in light blue, diffusion green, poly red, local
 interconnect violet, metal 1 blue, metal 2 pink, metal 3 teal, MiM plates
 brown and metal 4 gold. ``blocks/opamp/build.tcl`` places the sixteen cells
 of the schematic: the load ``mirror_n1to1_wide``, the second stage, Rc, three
@@ -284,20 +286,24 @@ larger parasitic, is on OUT, which the second stage drives.
    * - ``dc_gain`` (at least 70 dB)
      - 90.08 dB
      - 89.78 dB, ss_cold
-     - @RUN@
+     - ``signoff run signoff/channel.toml``, commit 87feacb
    * - ``opamp_headroom`` (at least 0 mV)
      - 226.5 mV
      - 211.7 mV, fs_hot
-     - @RUN@
+     - ``signoff run signoff/channel.toml``, commit 87feacb
    * - ``offset_sigma`` (at most 2 mV, 40 samples)
      - 1.25 mV
      - tt only
-     - @RUN@
+     - ``signoff run signoff/channel.toml``, commit 87feacb
    * - loop margin with the extracted amplifier, the input buffer on
        schematic (``phase_margin`` needs at least 55 degrees)
-     - @PMTT@
+     - 88.51 degrees
      - 75.84 degrees, ff_hot
-     - @RUN@; not judged by signoff until the input buffer is laid out
+     - ``signoff run signoff/channel.toml``, commit 87feacb; not judged by signoff until the input buffer is laid out
+
+The extraction's largest capacitances, the loop margin of each corner against
+the schematic, the layout checks on the block and the run time of each bench
+are in the report "Layout of the integrator amplifier".
 
 
 Input buffer
@@ -344,3 +350,13 @@ the supply against the plan are in the report "Input buffer on schematic".
      - IB and its twin: P1 against P2 and N1 against N0 match, each a
        string of 20 um gates (N 10/400 um, P 20/280 um), until the library's
        string mirrors take their place
+
+The input buffer is not laid out yet. N0 and N1 fit the library's string
+mirror as it stands (a diode group and an output group), but P1 and P2 share
+the gate of P0, a narrow diode of W/L = 0.84/280 um that sets IB from 20 nA,
+so neither of them is a diode: they need a string mirror whose gate is a port
+of its own, which the ``strings`` kind does not draw. At the sizes of the
+schematic the strings would also be long: N0 and N1 take 40 columns of 10 um
+and P1 and P2 28 columns of 20 um, rows of about 450 and 620 um, and 19200
+um2 of gate against the 5000 um2 of the plan's area table for the whole
+buffer.

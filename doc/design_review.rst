@@ -43,11 +43,16 @@ Findings
      - Amplifier operating-point bench at every corner, printing the
        source-drain voltage of the tail and the saturation margin of each
        device, and the ``dc_gain`` and ``offset_sigma`` rows.
-     - met on the schematic of ``opamp``; its layout items stay on the
-       pending list until the amplifier is laid out. The ``op`` bench
-       prints the tail's source-drain voltage and the smallest saturation
-       margin over the amplifier's devices with the output at VAGND - 0.47
-       V, VAGND and VAGND + 0.47 V. Over the CI corners the tail keeps 323
+     - met on the extracted layout of ``opamp`` at every CI corner
+       (``signoff run signoff/channel.toml`` at commit 87feacb, report
+       "Layout of the integrator amplifier"): the smallest saturation
+       margin over the 21 devices that must saturate is 211.7 mV (fs_hot),
+       the tail keeps 325 mV (sf_cold) to 686 mV (fs_hot), ``dc_gain`` is
+       at least 89.78 dB and ``offset_sigma`` 1.25 mV. The figures that
+       follow are those of the schematic with the first bias mirrors. The
+       ``op`` bench prints the tail's source-drain voltage and the smallest
+       saturation margin over the amplifier's devices with the output at
+       VAGND - 0.47 V, VAGND and VAGND + 0.47 V. Over the CI corners the tail keeps 323
        mV (sf_cold) to 682 mV (fs_hot), the smallest margin is 211.7 mV
        (fs_hot) against the limit of 0 of the project's row
        ``opamp_headroom``, ``dc_gain`` is at least 90.4 dB and
@@ -478,3 +483,41 @@ therefore drawn in two fingers as well, which doubles the nMOS gate count to
 160 and puts the reference strings at about 260 MOS against the 150 of the
 device budget. The CI cost of that count is to be measured when ``refs``
 and the INL bench exist.
+
+Layout of the integrator amplifier
+----------------------------------
+
+The integrator amplifier is laid out (``blocks/opamp/build.tcl``) and signed
+off with the channel's configuration: drc, lvs, pex and lef pass, and
+``dc_gain``, ``opamp_headroom`` and ``offset_sigma`` hold on its extraction at
+every CI corner (report "Layout of the integrator amplifier", commit
+87feacb). Finding 22 of the review of build step 4 bears on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix in the plan
+     - test or run that covers it
+     - status
+   * - 22, device budget of the CI transients
+     - high
+     - wide output devices for the amplifier's bias mirrors
+     - LVS device count of ``opamp`` in ``signoff run
+       signoff/channel.toml``; the run times of its benches in the report
+     - met for the amplifier: the 1:40 and 1:60 mirrors of 1/2 um gates
+       (102 MOS) are replaced by one 2/2 um diode and ten 20/2 um devices,
+       and the extracted amplifier holds 70 MOS instead of 165; the
+       channel's count waits for the other blocks
+
+The loop with the extracted amplifier has about 6 degrees less margin at
+every CI corner than the whole schematic (75.8 degrees at ff_hot against
+81.8), which stays above the 55 of ``phase_margin``; the row itself is
+judged once the input buffer is laid out. The block is 9287 um2 with its
+compensation array, against 4000 um2 for the amplifier, its quad and the
+compensation in the plan's area table; each bias device carries its own
+ring, and the compensation array's dummy ring is twice its budget. The area
+is a stretch row of the channel and is not judged until the channel is laid
+out.

@@ -265,7 +265,7 @@ The extraction renumbers every device, so the `op` bench is a script, `benches/o
 
 ### Layout of the amplifier
 
-`blocks/opamp/build.tcl`, which `make` runs after the primitives, places the sixteen built cells of the schematic as subcells (with the instance names of the schematic) and joins them on metal 3 (horizontal runs) and metal 4 (vertical runs), which no primitive but the MiM array uses, with a via stack at each pin, inside the block's own closed p-tap ring on VSS. The ports are metal-4 squares labelled in the top cell over the ring's lower and upper bands: INN, INP, OUT and VSS below, IBIAS and VDD above. It writes `build/mag/opamp.mag`, `build/gds/opamp.gds`, `build/lef/opamp.lef` (committed as `lef/opamp.lef`) and the flat extraction `build/ext/opamp.ext`, and checks the block with Magic's full rule deck as the primitives are checked. The procedures are `naptile/block.tcl`: `put` places a cell by its box, `at` finds a point on a pin of a placed cell from the cell's LEF view, `path` draws a run of points or pins, and `ring` and `pin` draw the ring and the ports. `python3 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks on the block are in the report "Layout of the integrator amplifier".
+`blocks/opamp/build.tcl`, which `make` runs after the primitives, places the sixteen built cells of the schematic as subcells (with the instance names of the schematic) and joins them on metal 3 (horizontal runs) and metal 4 (vertical runs), which no primitive but the MiM array uses, with a via stack at each pin, inside the block's own closed p-tap ring on VSS. The ports are metal-4 squares labelled in the top cell over the ring's lower and upper bands: INN, INP, OUT and VSS below, IBIAS and VDD above. It writes `build/mag/opamp.mag`, `build/gds/opamp.gds`, `build/lef/opamp.lef` (committed as `lef/opamp.lef`) and the flat extraction `build/ext/opamp.ext`, and checks the block with Magic's full rule deck as the primitives are checked. The procedures are `naptile/block.tcl`: `put` places a cell by its box, `at` finds a point on a pin of a placed cell from the cell's LEF view, `path` draws a run of points or pins, and `ring` and `pin` draw the ring and the ports. `python3 scripts/render_layout.py build/gds/opamp.gds opamp doc/opamp.png 1000` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks on the block are in the report "Layout of the integrator amplifier".
 
 ## Input buffer
 
@@ -329,5 +329,5 @@ Every argument is checked before a file is read. The script fails on no argument
 | `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
 | `blocks/` | hand-written schematics of the channel's blocks, one folder a block, and the layout script of each block laid out (`blocks/opamp/build.tcl`) |
-| `doc/` | design review table and block rules |
+| `doc/` | design review table, block rules and the amplifier's layout picture (`doc/opamp.png`, from `scripts/render_layout.py`) |
 | `runs/` | short reports of runs, each naming its command and commit |
