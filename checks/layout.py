@@ -344,7 +344,7 @@ def row_ends_verdict(extraction):
     return True, text
 
 
-def check_ring(cell, build):
+def read_gds(cell, build):
     path = build / "gds" / f"{cell}.gds"
     if not path.is_file():
         raise Unjudged(f"no GDS file {path}")
@@ -356,6 +356,11 @@ def check_ring(cell, build):
     top = layout.cell(cell)
     if top is None:
         raise Unjudged(f"{path} has no cell {cell}")
+    return path, layout, top
+
+
+def check_ring(cell, build):
+    path, layout, top = read_gds(cell, build)
 
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
@@ -418,17 +423,7 @@ def ring_verdict(path, um, tap, diff, poly, poly_res, capm, licon):
 # device outside the box taken as a port; the block's ring is the tap that no
 # placed primitive holds, and it must enclose every device of the block.
 def read_block(cell, build):
-    path = build / "gds" / f"{cell}.gds"
-    if not path.is_file():
-        raise Unjudged(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unjudged(f"{path} is not read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise Unjudged(f"{path} has no cell {cell}")
+    path, layout, top = read_gds(cell, build)
     # a placed primitive is a subcell that the build extracted on its own
     parts = []
     for instance in top.each_inst():

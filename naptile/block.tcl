@@ -39,10 +39,9 @@ proc naptile::block::view {path} {
     foreach line [split $text \n] {
         if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
             dict set pins $pin {}
-        } elseif {[regexp {^\s*(OBS|END\s+\S+)\s*$} $line]} {
-            if {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $pin || [string match *OBS* $line]} {
-                set pin ""
-            }
+        } elseif {[regexp {^\s*OBS\s*$} $line]
+                || ([regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $pin)} {
+            set pin ""
         } elseif {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
         } elseif {$pin ne "" && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> a b c d]} {
             dict lappend pins $pin [list $layer [apply $nm $a] [apply $nm $b] [apply $nm $c] [apply $nm $d]]
