@@ -65,6 +65,10 @@ The `op` bench now finds the 21 devices that must saturate by their nets (`bench
 
 Every corner loses about 6 degrees, 7 % at ff_hot: about 2 degrees from the extraction of `mim_4x4`, the integrator's Cf, and about 4 from the amplifier's. The worst point stays state 3 with Cdl = 100 pF and Rs = 275 ohm, and the crossover there falls from 434 kHz (schematic) to 433 kHz with `mim_4x4` extracted at tt. The first layout (commit 02c3e93, with the mirrors) lost the same 6 degrees with both extracted: 83.56 to 77.38 at ff_hot. The amplifier's extraction adds, among others, 57.6 fF from OUT to ground and 15.3 fF across Rc and Cc (table above); which of these moves the margin was not separated. The input buffer's own margin (`input_phase_margin/schematic`) is 60.80 degrees at sf_cold in all three runs, because the amplifier is not in that loop.
 
+### Resistance of the wiring
+
+CI extracts capacitance only. With `parasitics = "rc"` on the amplifier, in a copy of the configuration named `rc` (not committed), `signoff sim signoff/rc.toml loop --corner ff_hot` at commit 72e6781 extracted 70 MOS, 1666 resistors and 276 capacitors and gave a smallest margin of 75.86 degrees at ff_hot, against 75.84 with capacitance alone: the wires' resistance moves the loop by 0.02 degrees. The run took 1 min 46 s on six cores.
+
 ## Bias devices
 
 The plan's block table asks for the tail and the second-stage source in a few wide output devices. The first try, four and six devices of W/L = 10/2 um from a 2/2 um diode, gave 0.197 uA in the first stage at tt instead of 0.4 uA, and 0.194 to 0.200 uA at fs_hot and ff_hot (`signoff sim signoff/channel.toml op --corner C --schematic`, working tree of that size, not committed). The kit's width bins make a 10 um device carry about half of five 2 um diodes' current. At W = 20 um the first stage is 0.360 to 0.380 uA and the second 0.549 to 0.577 uA over the CI corners, 6 % under the design's 0.4 and 0.6 uA at tt. Tail and source follow one diode with one device size, so the stage current stays 1.52 times the tail current (0.569 / 0.375 at tt), and the second stage keeps the load's current density.
@@ -105,4 +109,4 @@ Each bench at tt on one core, `/usr/bin/time taskset -c 7 signoff sim signoff/ch
 
 With the mirrors of commit 02c3e93 the same loop run took 441.0 s extracted and 435.5 s on the schematic, and one `dcgain` run had 769 equations on the extracted netlist: the bias mirrors' 102 MOS, each with the internal nodes of its model, were most of the amplifier's cost. The extraction adds one equation to the loop and the gain benches, because a C extraction adds capacitors between existing nets. The loop bench is the channel's costliest today; its 240 runs at the five CI corners come to about 24 minutes of one core.
 
-`.ci/run` on fresh clones under `taskset -c 0,1` with an environment cleared by `env -i` but for PATH and CI=true: 30 min 49 s at commit 0571986 and 28 min 25 s at commit 12f399c (the two previous merges, whose records were not committed then). The run on the commit that merges this work is recorded with the next change's records, for the same reason.
+`.ci/run` on fresh clones under `taskset -c 0,1` with an environment cleared by `env -i` but for PATH and CI=true: 30 min 49 s at commit 0571986 and 28 min 25 s at commit 12f399c (the two previous merges, whose records were not committed then), and 24 min 15 s at commit 72e6781, the first with the amplifier's layout, with exit status 0, `SIGNOFF PASS` for the primitives and the example table and `SIGNOFF OPEN` for the channel. In that run the channel's spec check took 853.6 s and the primitives' 327.5 s, by their reports' own times. The run on the commit that adds this paragraph is recorded with the next change's records.
