@@ -11,7 +11,6 @@
 namespace eval op {
     # nets of blocks/opamp/opamp.spice at its own level
     variable signals {INN INP OUT IBIAS TAIL DA DB CZ}
-    variable supplies {VDD VSS}
 }
 
 # subcircuits of a SPICE text: name -> {ports {...} lines {{word ...} ...}}
@@ -54,7 +53,6 @@ proc op::devices {subcircuits top {prefix ""} {map {}}} {
     foreach words [dict get $subcircuits $top lines] {
         set instance [string tolower [lindex $words 0]]
         set nodes {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[string first = $word] >= 0} {
                 break

@@ -464,18 +464,17 @@ def block_parts(cell, build):
             raise Unjudged(f"{short(device.model)} device at {where} of {cell} lies in "
                            f"{' and '.join(holders)}")
         owner[index] = holders[0]
+    # the placed primitives whose devices touch each net
+    touching = defaultdict(set)
+    for index, device in enumerate(extraction.devices):
+        for net in device.ends + device.others + ([device.gate] if device.gate is not None else []):
+            touching[net].add(owner[index])
     parts = []
     for name, instance in named:
         inside = [i for i, holder in owner.items() if holder == name]
         if not inside:
             raise Unjudged(f"{name} of {cell} holds no extracted device")
-        outside_nets = set()
-        for i, device in enumerate(extraction.devices):
-            if owner[i] != name:
-                outside_nets.update(device.ends)
-                outside_nets.update(device.others)
-                if device.gate is not None:
-                    outside_nets.add(device.gate)
+        outside_nets = {net for net, holders in touching.items() if holders - {name}}
         ports = set(extraction.ports) | outside_nets
         parts.append((name, instance, Extraction(extraction.path, extraction.nm, ports,
                                                  [extraction.devices[i] for i in inside])))

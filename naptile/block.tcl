@@ -12,7 +12,6 @@ namespace eval naptile::block {
     # the block being drawn: instance -> {cell x y}, cell -> {box pins}
     variable placed {}
     variable cells {}
-    variable ports {}
     namespace export put path
 }
 
@@ -56,11 +55,9 @@ proc naptile::block::view {path} {
 proc naptile::block::start {name lef_folder} {
     variable placed
     variable cells
-    variable ports
     variable folder
     set placed {}
     set cells {}
-    set ports {}
     set folder $lef_folder
     # the ring pieces of the primitives' build serve the block's ring too
     foreach piece [lmap part {edge_h edge_v corner} {naptile::ring::piece_name ptap $part}] {
@@ -225,8 +222,8 @@ proc naptile::block::path {args} {
     return $points
 }
 
-# the block's own p-tap ring around every placed cell, tied to the ground
-# port by a via stack on its lower band; returns the ring's edges
+# the block's own p-tap ring around every placed cell; returns the ring's
+# edges, and the block's script ties the ring to its ground port
 proc naptile::block::ring {} {
     variable placed
     variable margin
@@ -242,7 +239,6 @@ proc naptile::block::ring {} {
 # a port of the block: a square of metal 4 at x y, labelled, numbered in the
 # order of the schematic's subcircuit
 proc naptile::block::pin {name index direction use x y} {
-    variable ports
     set size 1000
     set h [naptile::half $size]
     naptile::rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -251,7 +247,6 @@ proc naptile::block::pin {name index direction use x y} {
     port $name make $index
     port $name use $use
     port $name class $direction
-    lappend ports $name
 }
 
 # the views of the finished block: mag, gds, lef, and the flat extraction
