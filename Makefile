@@ -38,7 +38,7 @@ CELLS = $(shell awk '$$1 !~ /^\#/ && $$1 != "kit" && NF {print $$1}' $(SIZES))
 all: $(BUILD)/primitives.stamp
 
 # the blocks place the reference primitives, so only the reference build has them
-BLOCKS = opamp
+BLOCKS = opamp inbuf
 ifeq ($(BUILD),build)
 all: build/blocks.stamp
 endif

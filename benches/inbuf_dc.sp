@@ -1,4 +1,7 @@
 * inbuf_dc bench: the input buffer alone with Rct on IN, its offset, IB against its twin and a DC sweep of the electrode current
+* a template: benches/inbuf_dc.tcl fills in the marked lines for the netlist that signoff gives
+.include @HEADER@
+.include @NETLIST@
 
 .param vagnd=0.8 vwe=0.5 ibias=20n rct=1meg
 
@@ -33,17 +36,10 @@ foreach current -50n 0 50n
   op
   let ut = 8.617e-5 * (v(temp) + 273.15)
   let floor = 4 * ut
-  let m_tail = abs(@m.xdut.xtail1.xu_1.msky130_fd_pr__pfet_01v8[vds]) - max(abs(@m.xdut.xtail1.xu_1.msky130_fd_pr__pfet_01v8[vdsat]), floor)
-  let m_pair = abs(@m.xdut.xpair.xu0_1_1.msky130_fd_pr__pfet_01v8[vds]) - max(abs(@m.xdut.xpair.xu0_1_1.msky130_fd_pr__pfet_01v8[vdsat]), floor)
-  let m_sink = abs(@m.xdut.xsinkr1.xu_1.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xsinkr1.xu_1.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_cascode = abs(@m.xdut.xcascr.xu_1.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xcascr.xu_1.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_top = abs(@m.xdut.xtop.xu0_2_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - max(abs(@m.xdut.xtop.xu0_2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]), floor)
-  let m_cg = abs(@m.xdut.xcg.xu_1.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xcg.xu_1.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_sink_ib = abs(@m.xdut.xn1.x20.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xn1.x20.msky130_fd_pr__nfet_01v8[vdsat]), floor)
-  let m_twin = abs(@m.xdut.xp1.x14.msky130_fd_pr__pfet_01v8[vds]) - max(abs(@m.xdut.xp1.x14.msky130_fd_pr__pfet_01v8[vdsat]), floor)
+  * every device that must saturate, found by its nets in benches/inbuf_dc.tcl
+@PROBES@
   echo "electrode current $current"
-  print v(xdut.gate) v(xdut.x) v(xdut.tail) v(xdut.fr) m_tail m_pair m_sink m_cascode m_top m_cg m_sink_ib m_twin
-  let least = min(min(min(m_tail, m_pair), min(m_sink, m_cascode)), min(min(m_top, m_cg), min(m_sink_ib, m_twin)))
+  print v(xdut.gate) v(xdut.x) v(xdut.tail) v(xdut.fr) least
   if least < margin
     let margin = least
   end

@@ -51,6 +51,12 @@ Vsense in sense dc 0 ac 0
 Isense 0 sense dc 0 ac 0
 
 
+* the first operating point of the extracted netlists can settle, by the solver's dynamic
+* gmin stepping, on a point that is no solution of the circuit (nodes above VDD, vint far
+* off its level, which the check below refuses); a hundred fixed gmin steps reach the
+* operating point
+.options gminsteps=100
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -85,10 +85,12 @@ proc op::devices {subcircuits top {prefix ""} {map {}}} {
     return $found
 }
 
-# the devices that must saturate, each {path model}
-proc op::saturating {devices} {
+# the devices that must saturate, each {path model}: those with a diffusion
+# end on one of the signal nets (the amplifier's own by default) that is not
+# also their gate
+proc op::saturating {devices {nets ""}} {
     variable signals
-    set signal [string tolower $signals]
+    set signal [string tolower [expr {[llength $nets] ? $nets : $signals}]]
     set chosen {}
     foreach device $devices {
         lassign $device path model d g s b
@@ -112,8 +114,8 @@ proc op::probe {path model key} {
 # control lines: one margin a device, the least kept; currents of the first
 # stage (the devices between TAIL and DA or DB) and of the second (drain on
 # OUT, gate on DB)
-proc op::probes {devices} {
-    set chosen [saturating $devices]
+# control lines that leave in least the smallest margin of the chosen devices
+proc op::margins {chosen} {
     if {![llength $chosen]} {
         error "op: no device of the netlist has a diffusion end on a signal net"
     }
@@ -128,6 +130,12 @@ proc op::probes {devices} {
         lappend lines "    let least = m"
         lappend lines "  end"
     }
+    return $lines
+}
+
+proc op::probes {devices} {
+    set chosen [saturating $devices]
+    set lines [margins $chosen]
     set first {}
     set second {}
     foreach device $devices {

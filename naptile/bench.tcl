@@ -41,16 +41,18 @@ proc naptile::bench::mirror {cell row} {
 # figure prefix of one output of a string mirror: a row of two groups prints
 # as a mirror does, and one of three groups prints each output on its own
 proc naptile::bench::output_figure {cell row output} {
-    set outputs [lrange [naptile::port_names $row] 1 end-1]
+    set outputs [lindex [naptile::strings::measured $row] 1]
     return [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower $output]"}]
 }
 
-# each output held at the voltage of IN
+# each output held at the voltage of IN; in a gated row OUT1 takes the
+# input current and G follows OUT1's voltage through a unity source, so
+# that OUT1 acts as the diode and the other outputs are held at its voltage
 proc naptile::bench::strings {cell row} {
     set fingers [dict get $row fingers]
     set a [lindex $fingers 0]
-    set outputs [lrange [naptile::port_names $row] 1 end-1]
-    set lines [list "* $cell: [dict get $row ratio] string mirror, $a input fingers at [dict get $row iunit] each, every output held at the voltage of IN"]
+    lassign [naptile::strings::measured $row] reference outputs
+    set lines [list "* $cell: [dict get $row ratio] string mirror, $a input fingers at [dict get $row iunit] each, every output held at the voltage of $reference"]
     set supply [expr {[ptype $row] ? "vdd" : "0"}]
     if {[ptype $row]} {
         lappend lines "Iin_$cell sin_$cell 0 dc [expr {$a * [dict get $row current]}]" "Vin_$cell in_$cell sin_$cell 0"
@@ -58,6 +60,11 @@ proc naptile::bench::strings {cell row} {
         lappend lines "Iin_$cell vdd sin_$cell dc [expr {$a * [dict get $row current]}]" "Vin_$cell sin_$cell in_$cell 0"
     }
     lappend lines "Ehold_$cell hold_$cell 0 in_$cell 0 1"
+    set gate ""
+    if {[naptile::strings::gated $row]} {
+        lappend lines "Egate_$cell g_$cell 0 in_$cell 0 1"
+        set gate " g_$cell"
+    }
     set nodes {}
     set op {}
     foreach output $outputs b [lrange $fingers 1 end] {
@@ -74,7 +81,7 @@ proc naptile::bench::strings {cell row} {
             "let ${figure}_err_pct = abs(${figure}_dev_pct)" \
             "print ${figure}_ratio" "print ${figure}_dev_pct" "print ${figure}_err_pct"
     }
-    lappend lines "X$cell in_$cell [join $nodes] $supply $cell"
+    lappend lines "X$cell in_$cell [join $nodes]$gate $supply $cell"
     return [dict create circuit $lines op $op]
 }
 
@@ -249,12 +256,12 @@ proc naptile::bench::rows {name deck plan} {
             }
             strings {
                 set fingers [dict get $row fingers]
-                set outputs [lrange [naptile::port_names $row] 1 end-1]
+                lassign [naptile::strings::measured $row] reference outputs
                 foreach output $outputs b [lrange $fingers 1 end] {
                     set figure [output_figure $cell $row $output]
                     lappend printed ${figure}_dev_pct ${figure}_err_pct
                     lappend rows [spec ${figure}_ratio $name.${figure}_err_pct max 0.1 unit {"%"} \
-                        about [quote "abs(I($output) / I(IN) / ($b/[lindex $fingers 0]) - 1), $output held at the voltage of IN"]]
+                        about [quote "abs(I($output) / I($reference) / ($b/[lindex $fingers 0]) - 1), $output held at the voltage of $reference"]]
                     lappend rows [spec ${figure}_ratio_sigma $name.${figure}_dev_pct unit {"%"} \
                         samples $samples statistic {"sigma"} stretch true]
                 }

@@ -12,7 +12,74 @@ namespace eval naptile::block {
     # the block being drawn: instance -> {cell x y}, cell -> {box pins}
     variable placed {}
     variable cells {}
-    namespace export put path
+    # the net that the shapes drawn next belong to ("" for none), and every
+    # shape drawn with a net as {layer x1 y1 x2 y2 net}, for the clash check
+    variable net ""
+    variable shapes {}
+    # least space between two shapes of different nets on the metals that a
+    # block draws, nm (the kit's met1.2, met2.2, met3.2 and met4.2)
+    variable space {metal1 140 metal2 140 metal3 300 metal4 300}
+    namespace export put path net
+}
+
+# the net of the shapes drawn from here on
+proc naptile::block::net {name} {
+    variable net
+    set net $name
+}
+
+# a rectangle of the block's own wiring, kept with its net
+proc naptile::block::draw {layer x1 y1 x2 y2} {
+    variable net
+    variable shapes
+    naptile::rect $layer $x1 $y1 $x2 $y2
+    if {$net ne ""} {
+        lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
+    }
+}
+
+# pairs of the block's own shapes on one metal that belong to different nets
+# and overlap or lie closer than the metal's least space; a wire drawn onto a
+# foreign net would join the two nets without any rule error, which only LVS
+# would show, so the build stops on the first such pair here
+proc naptile::block::clashes {} {
+    variable shapes
+    variable space
+    set found {}
+    set by_layer {}
+    foreach shape $shapes {
+        dict lappend by_layer [lindex $shape 0] $shape
+    }
+    dict for {layer list} $by_layer {
+        # a cut lies inside the pads of its own stack, which are checked
+        if {![dict exists $space $layer]} {
+            continue
+        }
+        set gap [dict get $space $layer]
+        set list [lsort -integer -index 1 $list]
+        set count [llength $list]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $list $i] - ax1 ay1 ax2 ay2 anet
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $list $j] - bx1 by1 bx2 by2 bnet
+                if {$bx1 >= $ax2 + $gap} {
+                    break
+                }
+                if {$anet eq $bnet} {
+                    continue
+                }
+                if {$by1 < $ay2 + $gap && $ay1 < $by2 + $gap} {
+                    # closer than the space in both axes: corners count by their distance
+                    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
+                    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+                    if {$dx * $dx + $dy * $dy < $gap * $gap} {
+                        lappend found "$layer $anet ($ax1 $ay1 $ax2 $ay2) and $bnet ($bx1 $by1 $bx2 $by2)"
+                    }
+                }
+            }
+        }
+    }
+    return $found
 }
 
 # bounding box and pin shapes of a built cell, read from its LEF view:
@@ -56,8 +123,12 @@ proc naptile::block::start {name lef_folder} {
     variable placed
     variable cells
     variable folder
+    variable net
+    variable shapes
     set placed {}
     set cells {}
+    set net ""
+    set shapes {}
     set folder $lef_folder
     # the ring pieces of the primitives' build serve the block's ring too
     foreach piece [lmap part {edge_h edge_v corner} {naptile::ring::piece_name ptap $part}] {
@@ -145,7 +216,7 @@ proc naptile::block::at {instance pin layer {x ""} {y ""}} {
 
 proc naptile::block::square {layer x y size} {
     set h [naptile::half $size]
-    naptile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    draw $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # via stack from layer up to layer top at x y, with pads that meet every
@@ -168,8 +239,10 @@ proc naptile::block::up {layer x y {top metal4}} {
 }
 
 # a path of points joined by horizontal runs on metal 3 and vertical runs on
-# metal 4; each point is {x y} or a pin {instance pin layer ?x? ?y?}. A pin
-# takes a via stack from its layer up to the runs that meet it; a point where
+# metal 4; each point is {x y}, {x y layer} for a point on a wire of the
+# block's own on that layer, or a pin {instance pin layer ?x? ?y?}. A pin or
+# a point with a layer takes a via stack from its layer up to the runs that
+# meet it; a point where
 # the path turns, and a point at either end, which joins the runs of another
 # path, take a via between metal 3 and metal 4.
 proc naptile::block::path {args} {
@@ -180,6 +253,9 @@ proc naptile::block::path {args} {
         if {[llength $end] == 2} {
             lappend points $end
             lappend layers ""
+        } elseif {[llength $end] == 3 && [string is integer -strict [lindex $end 0]]} {
+            lappend points [lrange $end 0 1]
+            lappend layers [lindex $end 2]
         } else {
             lappend points [at {*}$end]
             lappend layers [lindex $end 2]
@@ -194,10 +270,10 @@ proc naptile::block::path {args} {
         lassign [lindex $points [expr {$i - 1}]] x1 y1
         lassign [lindex $points $i] x2 y2
         if {$y1 == $y2 && $x1 != $x2} {
-            naptile::rect metal3 [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+            draw metal3 [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
             lappend runs metal3
         } elseif {$x1 == $x2 && $y1 != $y2} {
-            naptile::rect metal4 [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+            draw metal4 [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
             lappend runs metal4
         } else {
             error "block: path step from $x1 $y1 to $x2 $y2 is neither horizontal nor vertical"
@@ -241,7 +317,8 @@ proc naptile::block::ring {} {
 proc naptile::block::pin {name index direction use x y} {
     set size 1000
     set h [naptile::half $size]
-    naptile::rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    net $name
+    draw metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     box values [naptile::iu [expr {$x - $h}]] [naptile::iu [expr {$y - $h}]] [naptile::iu [expr {$x + $h}]] [naptile::iu [expr {$y + $h}]]
     label $name c metal4
     port $name make $index
@@ -277,6 +354,10 @@ proc naptile::block::build {name build draw} {
     try {
         start $name [dict get $views lef]
         uplevel #0 $draw
+        set found [clashes]
+        if {[llength $found]} {
+            error "$name: [llength $found] pairs of wires of different nets touch or lie too close, first [lindex $found 0]"
+        }
         finish $name $views
         lassign [dict get [naptile::check_rules [list $name] [dict get $views mag]] $name] count why
     } finally {

@@ -18,11 +18,22 @@ proc naptile::port_list {row} {
     variable ports
     set kind [dict get $row kind]
     if {$kind eq "strings"} {
-        # one output for two groups, numbered outputs for more
-        set outputs [expr {[llength [dict get $row fingers]] - 1}]
-        set list {{IN input signal}}
-        for {set k 1} {$k <= $outputs} {incr k} {
-            lappend list [list [expr {$outputs == 1 ? "OUT" : "OUT$k"}] output signal]
+        # one output for two groups, numbered outputs for more; a row with a
+        # gate of its own numbers every group and takes G after them
+        set groups [llength [dict get $row fingers]]
+        set gated [expr {[dict exists $row gated] && [dict get $row gated]}]
+        set list {}
+        if {$gated} {
+            for {set k 1} {$k <= $groups} {incr k} {
+                lappend list [list OUT$k output signal]
+            }
+            lappend list {G input signal}
+        } else {
+            set outputs [expr {$groups - 1}]
+            set list {{IN input signal}}
+            for {set k 1} {$k <= $outputs} {incr k} {
+                lappend list [list [expr {$outputs == 1 ? "OUT" : "OUT$k"}] output signal]
+            }
         }
         return [list {*}$list [list [kit::fact [dict get $row device] rail] inout [kit::fact [dict get $row device] rail_use]]]
     }

@@ -54,18 +54,21 @@ proc naptile::schematic::mirror {cell row} {
 
 # string mirror: every finger of group A runs from the rail to IN, of the
 # other groups to their outputs, each a series string of single gates on IN,
-# with a dummy gate at both ends of the row wholly on the rail
+# with a dummy gate at both ends of the row wholly on the rail; in a gated
+# row each group runs to its own OUT and every gate is on G
 proc naptile::schematic::strings {cell row} {
     set rail [naptile::kit::fact [dict get $row device] rail]
     set ports [naptile::port_names $row]
+    set gate [expr {[naptile::strings::gated $row] ? "G" : "IN"}]
     set lines [list "* $cell: [dict get $row ratio] string mirror, strings of [dict get $row stack] gates" [header $cell $row]]
     set dummy [list $rail $rail $rail $rail [dict get $row device] [dict get $row w] [dict get $row l] 1]
     lappend lines {*}[stack dl {*}$dummy]
     set group 0
-    foreach fingers [dict get $row fingers] drain [lrange $ports 0 end-1] {
+    set groups [llength [dict get $row fingers]]
+    foreach fingers [dict get $row fingers] drain [lrange $ports 0 $groups-1] {
         set letter [format %c [expr {97 + $group}]]
         for {set f 1} {$f <= $fingers} {incr f} {
-            lappend lines {*}[stack $letter$f $drain IN $rail $rail [dict get $row device] \
+            lappend lines {*}[stack $letter$f $drain $gate $rail $rail [dict get $row device] \
                 [dict get $row w] [dict get $row l] [dict get $row stack]]
         }
         incr group

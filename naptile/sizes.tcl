@@ -156,10 +156,18 @@ proc naptile::sizes::entry {where fields} {
             if {[dict get $row rows] ne "1"} {
                 fail $where "a strings row takes 1 row, not '[dict get $row rows]'; its columns are tiled as one row between two dummies"
             }
-            if {![regexp {^[0-9]+(:[0-9]+){1,2}$} [dict get $row ratio]]} {
-                fail $where "ratio '[dict get $row ratio]' is not written as A:B or A:B:C, the fingers of each group"
+            # G:A:B leaves the gate line a port of its own and no group a
+            # diode, for strings whose gate comes from outside the row
+            set ratio [dict get $row ratio]
+            set gated [regexp {^G:} $ratio]
+            if {$gated} {
+                set ratio [string range $ratio 2 end]
             }
-            set fingers [lmap count [split [dict get $row ratio] :] {scan $count %d}]
+            if {![regexp {^[0-9]+(:[0-9]+){1,2}$} $ratio]} {
+                fail $where "ratio '[dict get $row ratio]' is not written as A:B or A:B:C, the fingers of each group, or G:A:B for a gate of its own"
+            }
+            set fingers [lmap count [split $ratio :] {scan $count %d}]
+            dict set row gated $gated
             if {0 in $fingers} {
                 fail $where "ratio [dict get $row ratio] has a group without fingers"
             }

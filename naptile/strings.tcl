@@ -17,6 +17,21 @@ proc naptile::strings::drain_name {row group} {
     return [lindex [naptile::port_names $row] $group]
 }
 
+# 1 when the gate line is a port of its own (ratio G:A:B), else 0
+proc naptile::strings::gated {row} {
+    return [expr {[dict exists $row gated] && [dict get $row gated]}]
+}
+
+# the port whose current the others are measured against (the diode IN, or
+# OUT1 of a gated row), then the measured outputs
+proc naptile::strings::measured {row} {
+    set names [naptile::port_names $row]
+    if {[gated $row]} {
+        return [list [lindex $names 0] [lrange $names 1 end-2]]
+    }
+    return [list [lindex $names 0] [lrange $names 1 end-1]]
+}
+
 # slots of the columns of every finger in series order, from the rail end,
 # as a list of groups, each a list of fingers; slot 0 is the left dummy
 proc naptile::strings::chains {row} {
@@ -141,17 +156,20 @@ proc naptile::strings::frame {row} {
     lassign [links $ends top] top_links top_count
     lassign [links $ends bottom] bottom_links bottom_count
 
-    # link tracks nearest the row, then the outputs, then IN outermost
+    # link tracks nearest the row, then the outputs, then IN outermost; a
+    # gated row has its gate track beyond them
     set groups [llength [dict get $row fingers]]
+    set gated [gated $row]
     set tracks {}
-    for {set k 0} {$k < $top_count + $groups} {incr k} {
+    for {set k 0} {$k < $top_count + $groups + $gated} {incr k} {
         lappend tracks [expr {$height + $first_track + $k * $track_pitch}]
     }
     set drains {}
     for {set group 1} {$group < $groups} {incr group} {
         lappend drains [lindex $tracks [expr {$top_count + $group - 1}]]
     }
-    set drains [list [lindex $tracks end] {*}$drains]
+    set drains [list [lindex $tracks [expr {$top_count + $groups - 1}]] {*}$drains]
+    set gate_track [lindex $tracks end]
     set below {}
     for {set k 0} {$k < $bottom_count} {incr k} {
         lappend below [expr {-$first_track - $track - $k * $track_pitch}]
@@ -167,7 +185,7 @@ proc naptile::strings::frame {row} {
     }
     return [dict create slots $slots last $last pitch $pitch height $height contact_y $contact_y \
         ends $ends top_links $top_links bottom_links $bottom_links tracks $tracks below $below \
-        drains $drains ring_box $ring_box ring [naptile::ring::inner {*}$ring_box] diffusion $diffusion]
+        drains $drains gate_track $gate_track ring_box $ring_box ring [naptile::ring::inner {*}$ring_box] diffusion $diffusion]
 }
 
 # metal-1 stub from y1 to y2 at x, with a via onto the track at y when y is given
@@ -267,7 +285,7 @@ proc naptile::strings::build {cell row} {
         }
     }
     foreach x $gate_x {
-        stub $x [expr {$contact_y - 60}] [expr {[lindex $drains 0] + $track + 40}] [lindex $drains 0]
+        stub $x [expr {$contact_y - 60}] [expr {$gate_track + $track + 40}] $gate_track
     }
 
     # tracks
@@ -283,7 +301,11 @@ proc naptile::strings::build {cell row} {
     }
     set tx1 [expr {$pitch + $middle - 450}]
     set tx2 [expr {($last - 1) * $pitch + $middle + 450}]
-    foreach y $drains name [lrange [naptile::port_names $row] 0 end-1] {
+    set lines $drains
+    if {[gated $row]} {
+        lappend lines $gate_track
+    }
+    foreach y $lines name [lrange [naptile::port_names $row] 0 end-1] {
         naptile::rect metal2 $tx1 $y $tx2 [expr {$y + $track}]
         naptile::pin $row $name metal2 $tx1 $y [expr {$tx1 + 600}] [expr {$y + $track}]
     }

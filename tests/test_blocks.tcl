@@ -136,3 +136,56 @@ t::check "blocks: a pin with no shape on the layer asked for is refused" {
     t::refuses {t::block_at {{met1 0 0 4000 300}} 0 0} "*pin P of two has no metal2 shape*"
     t::refuses {naptile::block::at X2 P metal2} "*no instance X2*"
 }
+
+# the clash check on shapes written by hand, {layer x1 y1 x2 y2 net} each
+proc t::block_clashes {shapes} {
+    set naptile::block::shapes $shapes
+    return [naptile::block::clashes]
+}
+
+t::check "blocks: two nets on metal 3 one space apart pass, one grid step nearer fail, in both orders" {
+    set a {metal3 0 0 1000 500 A}
+    set apart {metal3 1300 0 2300 500 B}
+    set near {metal3 1295 0 2295 500 B}
+    foreach shapes [list [list $a $apart] [list $apart $a]] {
+        t::expect {[t::block_clashes $shapes] eq {}} "300 nm apart: [t::block_clashes $shapes]"
+    }
+    foreach shapes [list [list $a $near] [list $near $a]] {
+        set found [t::block_clashes $shapes]
+        t::expect {[llength $found] == 1 && [string match "metal3 * and *" [lindex $found 0]]} "295 nm apart: $found"
+    }
+}
+
+t::check "blocks: metal 2 takes its own least space of 140 nm" {
+    t::expect {[t::block_clashes {{metal2 0 0 300 300 A} {metal2 440 0 740 300 B}}] eq {}} "140 nm apart"
+    t::expect {[llength [t::block_clashes {{metal2 0 0 300 300 A} {metal2 435 0 735 300 B}}]] == 1} "135 nm apart"
+}
+
+t::check "blocks: wires of one net may touch, wires of two nets may cross only on different metals" {
+    t::expect {[t::block_clashes {{metal4 0 0 500 5000 A} {metal4 0 4000 5000 4500 A}}] eq {}} "one net"
+    t::expect {[t::block_clashes {{metal4 0 0 500 5000 A} {metal3 -2000 2000 2000 2500 B}}] eq {}} "two metals"
+    t::expect {[llength [t::block_clashes {{metal4 0 0 500 5000 A} {metal4 -2000 2000 2000 2500 B}}]] == 1} "crossing"
+}
+
+t::check "blocks: corners count by their distance, not by each axis alone" {
+    # 250 nm apart in x and in y: 354 nm corner to corner on metal 3 passes, 200 by 200 (283 nm) fails
+    t::expect {[t::block_clashes {{metal3 0 0 500 500 A} {metal3 750 750 1250 1250 B}}] eq {}} "354 nm"
+    t::expect {[llength [t::block_clashes {{metal3 0 0 500 500 A} {metal3 700 700 1200 1200 B}}]] == 1} "283 nm"
+}
+
+t::check "blocks: a shape on an unchecked layer (a cut) is left to its own stack's pads" {
+    t::expect {[t::block_clashes {{via2 0 0 280 280 A} {via2 300 0 580 280 B}}] eq {}} "cuts"
+}
+
+t::check "blocks: the built input buffer passes every check, each primitive judged in place" {
+    lassign [t::layout --block inbuf] code lines
+    t::expect {$code == 0} "exit status $code: [join $lines { | }]"
+    # 49 placed primitives, centroid and ring each, row ends of the 6 with rows, and the block's ring
+    t::expect {[lsearch -glob $lines "ring pass inbuf: one closed loop around * device shapes*"] >= 0} \
+        "no block ring line: [join $lines { | }]"
+    t::expect {[llength [lsearch -all -glob $lines "* FAIL *"]] == 0} "a FAIL: [join $lines { | }]"
+    foreach cell {string_n_ib#1 string_n_ib#2 string_p_ib#1 string_p_ib#2 quad_p_fast mirror_plvt_top} {
+        t::expect {[lsearch -glob $lines "centroid pass inbuf/$cell: *"] >= 0} "no centroid pass of $cell"
+        t::expect {[lsearch -glob $lines "row-ends pass inbuf/$cell: *"] >= 0} "no row-ends pass of $cell"
+    }
+}

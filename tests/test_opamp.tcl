@@ -4,7 +4,7 @@
 proc t::crossover_case {} {
     variable crossover_case
     if {![info exists crossover_case]} {
-        set values [t::bench tests/cases/opamp_crossover.sp {blocks/opamp/opamp.spice blocks/inbuf/strings.spice blocks/inbuf/inbuf.spice}]
+        set values [t::bench tests/cases/opamp_crossover.sp {blocks/opamp/opamp.spice blocks/inbuf/inbuf.spice}]
         set crossover_case [list $values [t::margin [list [file join $t::folder loop_t]]]]
     }
     return $crossover_case
@@ -41,7 +41,7 @@ t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    t::bench $deck {blocks/opamp/opamp.spice blocks/inbuf/strings.spice blocks/inbuf/inbuf.spice}
+    t::bench $deck {blocks/opamp/opamp.spice blocks/inbuf/inbuf.spice}
     # loop_1 is the run at no input current
     set bench [dict get [t::margin [list [file join $t::folder loop_1]]] pm_hz]
     t::expect {abs($bench / $case - 1) < 0.01} "bench $bench Hz, case $case Hz"

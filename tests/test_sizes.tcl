@@ -8,7 +8,7 @@ t::check "sizes: the reference table reads" {
     dict for {cell row} $table {
         dict incr kinds [dict get $row kind]
     }
-    foreach {kind count} {mirror 10 strings 2 device 12 quad 4 mim 2 res 1} {
+    foreach {kind count} {mirror 10 strings 4 device 13 quad 4 mim 2 res 1} {
         t::expect {[dict get $kinds $kind] == $count} "[dict get $kinds $kind] cells of kind $kind"
     }
     t::expect {[dict get $table mirror_n3to5 a] == 3 && [dict get $table mirror_n3to5 b] == 5} "ratio"

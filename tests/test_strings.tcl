@@ -147,7 +147,8 @@ dict for {cell row} $t::strings {
                 t::expect {[dict get $device g] eq $rail && [dict get $device s] eq $rail} "dummy [dict get $device name]"
                 continue
             }
-            t::expect {[dict get $device g] eq "IN"} "gate of [dict get $device name]"
+            set gate [expr {[naptile::strings::gated $row] ? "G" : "IN"}]
+            t::expect {[dict get $device g] eq $gate} "gate of [dict get $device name]"
             dict lappend strings [regsub {_\d+$} [dict get $device name] ""] $device
         }
 
@@ -162,7 +163,7 @@ dict for {cell row} $t::strings {
             }
             dict incr drains $below
         }
-        foreach port [lrange [naptile::port_names $row] 0 end-1] count $fingers {
+        foreach port [lrange [naptile::port_names $row] 0 [llength $fingers]-1] count $fingers {
             t::expect {[dict exists $drains $port] && [dict get $drains $port] == $count} "drains $drains"
         }
     }} $cell $row]
@@ -228,6 +229,51 @@ foreach {name fields pattern} {
 } {
     t::check "strings: $name is refused" [list t::refuses \
         [list apply {{fields} {naptile::arranged [naptile::sizes::parse $fields call sky130A]}} $fields] $pattern]
+}
+
+foreach {name fields pattern} {
+    "a gated row of one group"    "s strings pfet_01v8 10.0 20.0 14 G:2 1 10n"   "*ratio 'G:2' is not written as A:B or A:B:C*"
+    "a gated group without fingers" "s strings pfet_01v8 10.0 20.0 14 G:0:2 1 10n" "*ratio G:0:2 has a group without fingers*"
+    "a gate letter not first"     "s strings pfet_01v8 10.0 20.0 14 2:G:2 1 10n" "*ratio '2:G:2' is not written as A:B or A:B:C*"
+    "a gate letter in lower case" "s strings pfet_01v8 10.0 20.0 14 g:2:2 1 10n" "*ratio 'g:2:2' is not written as A:B or A:B:C*"
+} {
+    t::check "strings: $name is refused" [list t::refuses \
+        [list apply {{fields} {naptile::arranged [naptile::sizes::parse $fields call sky130A]}} $fields] $pattern]
+}
+
+t::check "strings: a gated row numbers every group, takes G before its rail and no IN" {
+    set row [dict get $t::plan string_p_ib]
+    t::expect {[naptile::port_names $row] eq {OUT1 OUT2 G VDD}} "ports [naptile::port_names $row]"
+    t::expect {[naptile::strings::measured $row] eq {OUT1 OUT2}} "measured [naptile::strings::measured $row]"
+    set row [dict get $t::plan string_n_ib]
+    t::expect {[naptile::port_names $row] eq {IN OUT VSS}} "ungated ports [naptile::port_names $row]"
+    t::expect {[naptile::strings::measured $row] eq {IN OUT}} "ungated measured [naptile::strings::measured $row]"
+}
+
+t::check "strings: a gated row's gate track lies one pitch beyond its outermost drain, an ungated row's on IN" {
+    set frame [naptile::strings::frame [dict get $t::plan string_p_ib]]
+    set outer [tcl::mathfunc::max {*}[dict get $frame drains]]
+    t::expect {[dict get $frame gate_track] == $outer + 500} "gate [dict get $frame gate_track], drains [dict get $frame drains]"
+    t::expect {[dict get $frame gate_track] == [lindex [dict get $frame tracks] end]} "not the last track"
+    set frame [naptile::strings::frame [dict get $t::plan string_n_ib]]
+    t::expect {[dict get $frame gate_track] == [lindex [dict get $frame drains] 0]} "ungated gate [dict get $frame gate_track]"
+}
+
+t::check "strings: a gated row's bench drives G from OUT1 and judges OUT2 against it" {
+    set part [naptile::bench::strings string_p_ib [dict get $t::plan string_p_ib]]
+    set circuit [dict get $part circuit]
+    t::expect {[lsearch $circuit "Egate_string_p_ib g_string_p_ib 0 in_string_p_ib 0 1"] >= 0} "no gate source: $circuit"
+    t::expect {[lsearch -glob $circuit "Xstring_p_ib in_string_p_ib out2_string_p_ib g_string_p_ib vdd string_p_ib"] >= 0} \
+        "instance: $circuit"
+    t::expect {[lsearch [dict get $part op] "let string_p_ib_ratio = i(vout2_string_p_ib) / i(vin_string_p_ib)"] >= 0} \
+        "ratio: [dict get $part op]"
+}
+
+t::check "strings: string_p_ib's OUT2 against OUT1 in its bench, to within the 0.1 % row" {
+    set values [t::bench build/bench/sizes_strings.sp]
+    t::expect {[dict exists $values string_p_ib_ratio]} "no string_p_ib_ratio printed"
+    set printed [dict get $values string_p_ib_ratio]
+    t::expect {abs($printed - 1) < 1e-6} "ratio $printed, by hand 1"
 }
 
 t::check "strings: six strings of 20 um gates lie within the latch-up reach" {

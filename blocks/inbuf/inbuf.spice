@@ -7,8 +7,9 @@
 .include ../../build/spice/device_n_vc.spice
 .include ../../build/spice/device_n_cascode.spice
 .include ../../build/spice/device_n_cg.spice
-.include ../../build/spice/device_n_cap.spice
-.include strings.spice
+.include ../../build/spice/device_p_narrow.spice
+.include ../../build/spice/string_p_ib.spice
+.include ../../build/spice/string_n_ib.spice
 
 .subckt inbuf IN SENSE VWE OUT TWIN IBIAS VDD VSS
 
@@ -27,8 +28,11 @@ Xvc1 VC VC VC1 VSS device_n_vc
 Xvc2 VC1 VC1 VSS VSS device_n_vc
 
 * folded cascode: pfet_01v8 pair of four 8/1 um units a side at about 400 nA, its drains
-* folded into nMOS sinks of 600 nA, cascodes at 200 nA and a pfet_01v8_lvt mirror on top;
-* SENSE is the inverting input and is tied to IN outside the block
+* folded into nMOS sinks of six units (about 720 nA), cascodes at about 320 nA and a
+* pfet_01v8_lvt mirror on top; SENSE is the inverting input and is tied to IN outside the
+* block. The amplifier's output GATE carries no capacitor of its own: the layout's wiring
+* and the top mirror's tracks put about 4 fF on it, and the sixth sink a side (the cascode
+* current up from 200 nA) keeps the input loop's margin with that load
 Xtail1 TAIL IBIAS VDD VDD device_p_tail
 Xtail2 TAIL IBIAS VDD VDD device_p_tail
 Xtail3 TAIL IBIAS VDD VDD device_p_tail
@@ -45,34 +49,36 @@ Xsinkl2 FL NB VSS VSS device_n_sink
 Xsinkl3 FL NB VSS VSS device_n_sink
 Xsinkl4 FL NB VSS VSS device_n_sink
 Xsinkl5 FL NB VSS VSS device_n_sink
+Xsinkl6 FL NB VSS VSS device_n_sink
 Xsinkr1 FR NB VSS VSS device_n_sink
 Xsinkr2 FR NB VSS VSS device_n_sink
 Xsinkr3 FR NB VSS VSS device_n_sink
 Xsinkr4 FR NB VSS VSS device_n_sink
 Xsinkr5 FR NB VSS VSS device_n_sink
+Xsinkr6 FR NB VSS VSS device_n_sink
 Xcascl X VC FL VSS device_n_cascode
 Xcascr GATE VC FR VSS device_n_cascode
 Xtop X GATE VDD mirror_plvt_top
-
-* the output pole: about 2 fF of gate on GATE puts it where the loop holds its margin both
-* with Rs = 275 ohm at Cdl = 100 pF and with Rs = 10 kohm, whose loop crosses near 10 MHz
-Xcap VSS GATE VSS VSS device_n_cap
 
 * common-gate device: IB - IIN flows from OUT into IN
 Xcg OUT GATE IN VSS device_n_cg
 
 * IB sink at IN and its twin into TWIN: P0 takes 20 nA from a copy of the NB string, P1 is
 * the twin, P2 feeds the diode N0 and N1 is the sink; only P1 against P2 and N1 against N0
-* must match
+* must match. P0 is two narrow devices of seven 0.84/20 um gates in series; P1 and P2 are
+* the two groups of a gated string mirror whose gate is P0's, drawn as two rows in
+* parallel (each group 2 x 10/280 um); N0 and N1 are a string mirror, two rows in
+* parallel (each group 2 x 5/400 um)
 Xps1 PS1 NB VSS VSS device_n_sink
 Xps2 PS2 NB PS1 VSS device_n_sink
 Xps3 PS3 NB PS2 VSS device_n_sink
 Xps4 PS4 NB PS3 VSS device_n_sink
 Xps5 PS5 NB PS4 VSS device_n_sink
 Xps6 P0 NB PS5 VSS device_n_sink
-Xp0 P0 P0 VDD VDD string_p0
-Xp1 TWIN P0 VDD VDD string_p20x14
-Xp2 N0 P0 VDD VDD string_p20x14
-Xn0 N0 N0 VSS VSS string_n10x20
-Xn1 IN N0 VSS VSS string_n10x20
+Xp0a P0M P0 VDD VDD device_p_narrow
+Xp0b P0 P0 P0M VDD device_p_narrow
+Xpa TWIN N0 P0 VDD string_p_ib
+Xpb TWIN N0 P0 VDD string_p_ib
+Xna N0 IN VSS string_n_ib
+Xnb N0 IN VSS string_n_ib
 .ends inbuf

@@ -8,7 +8,7 @@
 .include ../../build/spice/device_n_cascode.spice
 .include ../../build/spice/device_n_cg.spice
 .include ../../build/spice/device_n_cap.spice
-.include ../../blocks/inbuf/strings.spice
+.include strings.spice
 
 .subckt inbuf_high_gain IN SENSE VWE OUT TWIN IBIAS VDD VSS
 

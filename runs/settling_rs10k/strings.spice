@@ -1,5 +1,6 @@
-* strings of 20 um gates in series for IB and its twin, until the library's string mirrors
-* replace them; every gate is one leaf unit of the kit device
+* strings of 20 um gates in series for IB and its twin, as the input buffer had them when the
+* attempts of the report "Settling at Rs = 10 kohm" were run; the block now draws them as the
+* string_p_ib, string_n_ib and device_p_narrow cells of the size table
 
 * N0 and N1: W/L = 10/400 um
 .subckt string_n10x20 D G S B

@@ -1,0 +1,81 @@
+# tclsh benches/inbuf_dc.tcl, run by signoff for each corner and sample with
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set: the input buffer alone
+# with Rct on IN (benches/inbuf_dc.sp), on whichever netlist signoff gives.
+# As in the op bench (benches/op.tcl, whose procedures this script uses) the
+# devices that must saturate are found by their nets, because the extraction
+# renumbers them; the INL share is then read from the sweep that the deck
+# writes, by checks/inl_share.tcl.
+
+source [file join [file dirname [file normalize [info script]]] op.tcl]
+
+namespace eval inbuf_dc {
+    # nets of blocks/inbuf/inbuf.spice at its own level on which a diffusion
+    # end must saturate: the fold, the cascodes, the common-gate device, IB
+    # and its twin, and the copy that feeds P0
+    variable signals {TAIL FL FR X GATE OUT IN TWIN N0 P0}
+    variable figures {sat_margin_mv vos_mv ib_na twin_na ib_diff_pct ib_match_pct idd_ua}
+}
+
+proc inbuf_dc::main {} {
+    variable signals
+    variable figures
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "inbuf_dc: $name is not set; signoff runs this bench"
+        }
+    }
+    set here [file dirname [file normalize [info script]]]
+    set root [file dirname $here]
+    set subcircuits [op::subcircuits [op::slurp $::env(SIGNOFF_NETLIST)]]
+    if {![dict exists $subcircuits inbuf]} {
+        error "inbuf_dc: $::env(SIGNOFF_NETLIST) has no subcircuit inbuf"
+    }
+    set chosen [op::saturating [op::devices $subcircuits inbuf] $signals]
+    set lines [op::margins $chosen]
+    set deck [op::slurp [file join $here inbuf_dc.sp]]
+    foreach marker {@PROBES@ @HEADER@ @NETLIST@} {
+        if {[string first $marker $deck] < 0} {
+            error "inbuf_dc: benches/inbuf_dc.sp has no $marker"
+        }
+    }
+    set deck [string map [list @PROBES@ [join $lines \n] \
+        @HEADER@ [file normalize $::env(SIGNOFF_HEADER)] @NETLIST@ [file normalize $::env(SIGNOFF_NETLIST)]] $deck]
+    set run [file join $::env(SIGNOFF_DIR) inbuf_dc_run.sp]
+    set channel [open $run w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here_now [pwd]
+    cd $::env(SIGNOFF_DIR)
+    try {
+        if {[catch {exec ngspice -b $run 2>@1} log]} {
+            error "inbuf_dc: ngspice failed: [string range $log end-600 end]"
+        }
+        set channel [open inbuf_dc_run.log w]
+        puts $channel $log
+        close $channel
+        if {[regexp -nocase {error} $log]} {
+            error "inbuf_dc: ngspice reported an error: [lindex [regexp -all -inline -line {^.*[Ee]rror.*$} $log] 0]"
+        }
+        foreach name $figures {
+            if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+                error "inbuf_dc: ngspice printed no value of $name"
+            }
+            puts "$name = $value"
+        }
+        if {[catch {exec tclsh [file join $root checks inl_share.tcl] inbuf_dc 2>@1} share]} {
+            error "inbuf_dc: the INL share failed: $share"
+        }
+        puts $share
+    } finally {
+        cd $here_now
+    }
+    puts "saturating_devices = [llength $chosen]"
+}
+
+# run as a bench; the tests source the procedures alone
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch inbuf_dc::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}
