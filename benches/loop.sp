@@ -51,10 +51,12 @@ Vsense in sense dc 0 ac 0
 Isense 0 sense dc 0 ac 0
 
 
-* the first operating point of the extracted netlists can settle, by the solver's dynamic
-* gmin stepping, on a point that is no solution of the circuit (nodes above VDD, vint far
-* off its level, which the check below refuses); a hundred fixed gmin steps reach the
-* operating point
+* with the extracted input buffer of six fold sinks a side, the first operating point at
+* tt ended, after the solver's direct iteration and its dynamic gmin stepping, on a point
+* that is no solution of the circuit (nodes above VDD, vint 0.4 V off its level, which the
+* check below refuses). With a fixed count of gmin steps ngspice takes its spice3 gmin
+* stepping instead, and where that fails source stepping, which reaches the operating
+* point; at a point that converged without it, the margins agree to 1e-5 degrees
 .options gminsteps=100
 
 .control

@@ -3,9 +3,9 @@ Block rules
 
 The channel is assembled from the primitives of the library. The integrator
 amplifier ``opamp`` and the input buffer ``inbuf`` exist as schematics
-(``blocks/opamp/opamp.spice``, ``blocks/inbuf/inbuf.spice``); the amplifier
-is laid out (``blocks/opamp/build.tcl``), and the input buffer's layout and
-the other blocks are not built yet. The rules below are binding for
+(``blocks/opamp/opamp.spice``, ``blocks/inbuf/inbuf.spice``) and are laid
+out (``blocks/opamp/build.tcl``, ``blocks/inbuf/build.tcl``); the other
+blocks are not built yet. The rules below are binding for
 their design and come from the plan and its design review, where each has a
 case that breaks without it. A block is finished only when its bench shows the
 rule held.
@@ -39,16 +39,20 @@ rule held.
        200 us frame at Cdl = 10 nF. Raising IB reduces the curvature of the
        common-gate device fastest.
      - DC sweep of ``inbuf`` with Rct = 1 Mohm, a frame-to-frame step bench
-       from -50 to +50 nA: INL share at most 0.021 LSB and settling at most
-       0.020 LSB at Rs = 275 ohm over the CI corners; at Rs = 10 kohm the
-       step is out of reach at 9.12 LSB (report "Settling at Rs = 10 kohm")
+       from -50 to +50 nA: on the extracted layout the INL share is at most
+       0.026 LSB and settling at most 0.169 LSB at Rs = 275 ohm over the CI
+       corners; at Rs = 10 kohm the step is out of reach at 9.97 to 12.65
+       LSB (``signoff run signoff/channel.toml`` at commit df9ab8d; report
+       "Settling at Rs = 10 kohm" for the attempts)
    * - ``inbuf``
      - Its loop is simulated at electrode currents of -50, 0 and +50 nA at
        every point of the loop bench, because the common-gate gm and with it
        the crossover rise with the current.
      - ``loop`` bench, smallest ``pm_in_deg`` over the three currents: at
-       least 60.8 degrees over the CI corners with IBIAS at 20 nA, 42.5
-       degrees at sf_cold with IBIAS at 29.7 nA
+       least 63.57 degrees over the CI corners on the extracted layout with
+       IBIAS at 20 nA (commit df9ab8d); with IBIAS at 29.7 nA it was 42.5
+       degrees at sf_cold on the schematic of commit 295aabd and has not been
+       run on the present design
    * - ``opamp``
      - Every device of the integrator amplifier stays in saturation (Vds
        above the larger of Vdsat and four thermal voltages) with the output
@@ -89,12 +93,13 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
        (``op`` bench, idd 0.964 uA less the first stage, commit 87feacb)
    * - input buffer amplifier and its bias
      - 1.2 uA
-     - about 1.34 uA at tt (``inbuf_dc`` bench, block supply less IB, its
-       twin and P0)
+     - about 1.59 uA at tt (``inbuf_dc`` bench on the extracted layout,
+       block supply less IB, its twin and P0, commit df9ab8d); the sixth
+       fold sink a side adds 0.24 uA
    * - IB and its matched source
      - 0.6 uA
-     - about 0.66 uA at tt; the block draws 2.00 uA at tt and 3.10 uA at
-       ff_hot with IBIAS at 29.7 nA, against 1.8 and 2.66 uA
+     - about 0.68 uA at tt; the block draws 2.27 uA at tt and 2.25 to 2.28
+       uA over the CI corners at IBIAS 20 nA, against 1.8 uA
    * - comparator (average at 2 MHz)
      - 0.9 uA
      - not built
@@ -125,7 +130,7 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - ``mim_2x2``, 3058 um2: its ring of 12 dummies around 4 active units
        is twice the budget
    * - reference mirrors, cascodes and local bias devices
-     - 6000 um2
+     - 12000 um2
      - not built
    * - integrator amplifier and input quad
      - 2500 um2
@@ -136,8 +141,13 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
        and ``device_p_diode`` 37 um2; the laid-out block with ``mim_2x2``,
        its routing and its ring is 9287 um2
    * - input buffer, IB source and its twin
-     - 3000 um2
-     - not built
+     - 5000 um2
+     - 36478 um2 in 50 cells (the figures ``CELL.area_um2`` of ``signoff
+       run signoff/primitives.toml`` at commit df9ab8d): two
+       ``string_p_ib`` of 8409, two ``string_n_ib`` of 6170, two
+       ``device_p_narrow`` of 615, 24 ``device_n_sink`` of 123, ten
+       ``device_p_tail`` of 202, ``quad_p_fast`` 592 and nine small cells;
+       the laid-out block is 51290 um2
    * - comparator and switches
      - 1500 um2
      - not built
@@ -145,11 +155,17 @@ amplifier's offset through Rct, is bounded by 2.5 nA.
      - 8000 um2
      - not built
    * - total
-     - about 29000 um2
-     - the two parts drawn so far are 2061 um2 over their budget
+     - about 37000 um2
+     - the four parts drawn so far (Cf, the compensation, the amplifier's
+       and the buffer's cells) are 34221 um2 over their shares, the input
+       buffer's strings most of it
 
-The integrator amplifier's cells exceed their share by 978 um2 and the
-compensation array by 1558 um2. Each of the ten bias devices sits in its own
+The integrator amplifier's cells exceed their share by 978 um2, the
+compensation array by 1558 um2 and the input buffer's cells by 31478 um2.
+The IB strings hold 19200 um2 of gate as the schematic sizes them (P1 and P2
+20/280 um, N0 and N1 10/400 um), near four times the plan's share for the
+whole buffer; ``ib_sigma`` is 0.081 % against its bound of 0.1 %, so the
+gate area could shrink by about a third at most before that row binds. Each of the ten bias devices sits in its own
 ring, which is most of its 166 um2; the two bias mirrors that they replace
 held 1266 um2 in two rows but 102 MOS. The stretch row is not measured until
 the channel is laid out.
@@ -295,11 +311,15 @@ larger parasitic, is on OUT, which the second stage drives.
      - 1.25 mV
      - tt only
      - ``signoff run signoff/channel.toml``, commit 87feacb
-   * - loop margin with the extracted amplifier, the input buffer on
-       schematic (``phase_margin`` needs at least 55 degrees)
+   * - ``phase_margin`` (at least 55 degrees), with the input buffer on
+       schematic
      - 88.51 degrees
      - 75.84 degrees, ff_hot
-     - ``signoff run signoff/channel.toml``, commit 87feacb; not judged by signoff until the input buffer is laid out
+     - ``signoff run signoff/channel.toml``, commit 87feacb, not judged then
+   * - ``phase_margin``, both blocks extracted
+     - 86.33 degrees
+     - 73.82 degrees, ff_hot
+     - ``signoff run signoff/channel.toml``, commit df9ab8d
 
 The extraction's largest capacitances, the loop margin of each corner against
 the schematic, the layout checks on the block and the run time of each bench
@@ -313,9 +333,11 @@ Input buffer
 with a regulated common-gate stage. SENSE is the buffer amplifier's inverting
 input and is tied to IN in the channel, so that the loop bench can break the
 loop there. The common-gate device passes IB - IIN from OUT into IN, and the
-twin sources IB into TWIN, so that OUT and TWIN together deliver IIN. Its
-figures at every CI corner, the offset that misses its row, the bias spread and
-the supply against the plan are in the report "Input buffer on schematic".
+twin sources IB into TWIN, so that OUT and TWIN together deliver IIN. The
+figures of its first design on schematic, the offset that misses its row, the
+bias spread and the supply against the plan are in the report "Input buffer on
+schematic"; the present design, its layout and its figures on extraction are
+in the report "Layout of the input buffer".
 
 .. list-table::
    :header-rows: 1
@@ -333,30 +355,154 @@ the supply against the plan are in the report "Input buffer on schematic".
      - ``device_p_tail``, ``device_p_bias``
      - tail of about 0.8 uA and the bias copies, from one pfet_01v8 diode on
        IBIAS
-   * - ``Xsinkl*``, ``Xsinkr*``, ``Xnb*``, ``Xvc*``
+   * - ``Xsinkl1`` to ``Xsinkl6``, ``Xsinkr1`` to ``Xsinkr6``, ``Xnb*``,
+       ``Xvc*``
      - ``device_n_sink``, ``device_n_vc``
-     - fold sinks of 600 nA a side on a string of six 2/20 um gates, and the
-       cascode bias
+     - fold sinks of six 2/20 um units a side (about 720 nA) on a string of
+       six such gates at 20 nA, and the cascode bias
    * - ``Xcascl``, ``Xcascr``, ``Xtop``
      - ``device_n_cascode``, ``mirror_plvt_top``
-     - cascodes at about 200 nA and the top mirror, whose units set the gain
-       (about 80) and most of the offset
-   * - ``Xcap``, ``Xcg``
-     - ``device_n_cap``, ``device_n_cg``
-     - about 2 fF on the amplifier's output, and the common-gate device
-       (nfet_01v8, 0.42/1 um)
-   * - ``Xp0`` to ``Xp2``, ``Xn0``, ``Xn1``
-     - strings in ``blocks/inbuf/strings.spice``
-     - IB and its twin: P1 against P2 and N1 against N0 match, each a
-       string of 20 um gates (N 10/400 um, P 20/280 um), until the library's
-       string mirrors take their place
+     - cascodes at about 320 nA and the top mirror, whose units set the gain
+       and most of the offset
+   * - ``Xcg``
+     - ``device_n_cg``
+     - the common-gate device (nfet_01v8, 0.42/1 um); its gate GATE is the
+       amplifier's output and carries no capacitor of its own
+   * - ``Xps1`` to ``Xps6``, ``Xp0a``, ``Xp0b``
+     - ``device_n_sink``, ``device_p_narrow``
+     - the 20 nA copy of NB into P0, a diode of two devices of seven
+       0.84/20 um gates (0.84/280 um), which sets IB near 300 nA
+   * - ``Xpa``, ``Xpb``
+     - ``string_p_ib``
+     - P1 (OUT1, the twin into TWIN) and P2 (OUT2, into N0): a gated string
+       mirror on P0's gate, each group one string of 14 gates of 10/20 um a
+       row, two rows in parallel (20/280 um a device)
+   * - ``Xna``, ``Xnb``
+     - ``string_n_ib``
+     - N0 (IN, the diode) and N1 (OUT, the sink at IN): a string mirror,
+       each group one string of 20 gates of 5/20 um a row, two rows in
+       parallel (10/400 um a device)
 
-The input buffer is not laid out yet. N0 and N1 fit the library's string
-mirror as it stands (a diode group and an output group), but P1 and P2 share
-the gate of P0, a narrow diode of W/L = 0.84/280 um that sets IB from 20 nA,
-so neither of them is a diode: they need a string mirror whose gate is a port
-of its own, which the ``strings`` kind does not draw. At the sizes of the
-schematic the strings would also be long: N0 and N1 take 40 columns of 10 um
-and P1 and P2 28 columns of 20 um, rows of about 450 and 620 um, and 19200
-um2 of gate against the 5000 um2 of the plan's area table for the whole
-buffer.
+Only P1 against P2 and N1 against N0 must match. Each row of a string mirror
+holds both of its groups in common centroid, so the two rows in parallel are
+balanced as a pair; P0 is common to P1 and P2 and its error moves both.
+
+Two changes from the first design came with the layout. The gate of 0.42/0.6
+um that put about 2 fF on GATE is gone: the extracted wiring and the top
+mirror's own tracks put 4.4 fF on GATE, and the margin at Rs = 275 ohm and
+Cdl = 100 pF falls by about 3 degrees a femtofarad there. A sixth fold sink
+a side raises the cascode current from 200 to about 320 nA, which lowers the
+amplifier's output resistance and raises its mirror pole, so that the input
+loop keeps at least 63.6 degrees on extraction; it costs 0.24 uA of supply,
+lowers the gain (``settling`` 0.169 LSB at fs_hot, ``inbuf_inl_share`` 0.026
+LSB, both well inside their rows) and raises the top mirror's share of the
+offset. On the schematic alone, without the wiring, the Rs = 10 kohm case of
+the present design has 51.6 degrees at sf_cold and 53.5 at ss_cold; signoff
+judges the extraction.
+
+Layout
+~~~~~~
+
+.. image:: inbuf.png
+   :alt: layout of the input buffer
+
+The picture is drawn from ``build/gds/inbuf.gds`` by ``python3
+scripts/render_layout.py build/gds/inbuf.gds inbuf doc/inbuf.png 1200`` at
+commit df9ab8d, in the colours of the amplifier's picture. ``blocks/inbuf/build.tcl``
+places the 50 cells of the schematic in rows: the two ``string_n_ib`` rows at
+the bottom; the VC diodes, the NB and P0-bias strings, a corridor, the quad,
+the twelve fold sinks, ``Xcascr``, the top mirror, the common-gate device and
+``Xcascl``; the tail and bias devices; the two ``string_p_ib`` rows; and P0
+standing at the right beside a VDD line. Nets run on metal 3 across and
+metal 4 up and down over the cells; N0 and P0 pass between the rows in the
+corridor. GATE and X run as short metal-2 lines from the cascodes' drains onto
+the top mirror's tracks, from the two sides of the mirror, so that they run
+side by side only inside it. The block is 336.68 by 152.34 um, and its lower
+right (about 80 by 80 um below the tail row, right of the N0/N1 rows) is
+empty.
+
+.. list-table:: Ports of ``inbuf`` (metal-4 squares over the ring, 1 um a side)
+   :header-rows: 1
+   :widths: 14 14 18 54
+
+   * - port
+     - direction
+     - place
+     - use
+   * - IN
+     - inout
+     - lower edge
+     - the working electrode: the common-gate device's source and N1's
+       drain
+   * - SENSE
+     - input
+     - lower edge
+     - the amplifier's inverting input (the quad's GB side), tied to IN in
+       the channel
+   * - VWE
+     - input
+     - lower edge
+     - the working electrode's set voltage (the quad's GA side)
+   * - OUT
+     - output
+     - lower edge
+     - IB - IIN from the common-gate device's drain, steered to N or the
+       dump node
+   * - TWIN
+     - output
+     - upper edge
+     - IB from P1, steered with OUT
+   * - IBIAS
+     - input
+     - upper edge
+     - bias current, 20 nA nominal, into the diode
+   * - VDD
+     - supply
+     - upper edge
+     - 1.8 V, the wells and sources of the pMOS devices
+   * - VSS
+     - ground
+     - lower edge
+     - the nMOS rings and the block's ring
+
+.. list-table:: Figures on the extracted layout (C extraction, as in CI; ``signoff run signoff/channel.toml`` at commit df9ab8d)
+   :header-rows: 1
+   :widths: 34 16 20 30
+
+   * - row
+     - tt
+     - worst CI corner
+     - note
+   * - ``input_phase_margin`` (at least 55 degrees)
+     - 64.29 degrees
+     - 63.57 degrees, ff_hot
+     - Rs = 275 ohm, Cdl = 100 pF; the Rs = 10 kohm case at least 69.76
+       (sf_cold)
+   * - ``phase_margin`` (at least 55 degrees)
+     - 86.33 degrees
+     - 73.82 degrees, ff_hot
+     - the integrator's loop, both blocks extracted
+   * - ``settling`` (at most 0.5 LSB)
+     - 0.073 LSB
+     - 0.169 LSB, fs_hot
+     - Rs = 275 ohm
+   * - ``settling_rs10k`` (at most 0.5 LSB)
+     - 11.01 LSB
+     - 12.65 LSB, fs_hot
+     - out of reach, pending
+   * - ``inbuf_inl_share`` (at most 0.2 LSB)
+     - 0.0238 LSB
+     - 0.0263 LSB, ff_hot
+     -
+   * - ``ib_match`` (at most 0.2 %)
+     - 0.145 %
+     - 0.168 %, ss_cold
+     -
+   * - ``ib_sigma`` (at most 0.1 %, 40 samples)
+     - 0.081 %
+     - tt only
+     - 0.084 % over 200 samples
+   * - ``inbuf_offset`` (at most 0.33 mV, 40 samples)
+     - 7.21 mV
+     - tt only
+     - missed, pending; 6.80 mV over 200 samples

@@ -93,11 +93,11 @@ Findings
        ``input_phase_margin``, with the same 55 degree limit.
      - ``phase_margin`` in state 0 and ``input_phase_margin`` with
        Rs = 275 ohm and Cdl of 100 pF, 1 nF and 10 nF.
-     - met on schematic: the loop bench carries ``inbuf`` with the Randles
-       model; ``phase_margin`` at least 81.5 degrees and
-       ``input_phase_margin`` at least 60.8 degrees at every CI corner
-       (``signoff run signoff/channel.toml`` at commit 295aabd); open on
-       extraction, which arrives with the layouts (build step 3)
+     - met on extraction: the loop bench carries the extracted ``inbuf`` and
+       ``opamp`` with the Randles model; ``phase_margin`` at least 73.82
+       degrees and ``input_phase_margin`` at least 63.57 degrees at every
+       CI corner (``signoff run signoff/channel.toml`` at commit df9ab8d,
+       report "Layout of the input buffer")
    * - Supply current at the bias maximum
      - high
      - Every branch follows the PTAT bias, which reaches 1.345 times nominal
@@ -279,10 +279,10 @@ until the row that measures them exists.
        single-stage buffer amplifier of moderate gain whose own pole lies
        well above crossover. The design review gives at least 64 degrees
        for a macromodel of that loop (gain 30 to 100, pole at 0.3 to 1 MHz,
-       common-gate current 50 to 150 nA, all 12 Randles cases), and no real
-       design has been computed.
+       common-gate current 50 to 150 nA, all 12 Randles cases).
      - ``input_phase_margin`` row of the ``loop`` bench
-     - open, arrives with ``inbuf`` (build step 3, loop bench)
+     - answered for the built buffer: at least 63.57 degrees on its
+       extraction at every CI corner (report "Layout of the input buffer")
 
 Cases found by reading the plan
 -------------------------------
@@ -364,16 +364,19 @@ the second reading and have not been simulated here.
        about 45 degrees.
      - Run every point of the ``loop`` bench at electrode currents of -50, 0
        and +50 nA and print the smallest input phase margin.
-     - open, not built yet (``inbuf``, ``loop`` bench), named under
-       ``channel:spec:input_phase_margin`` on the pending list
+     - met on extraction with IBIAS at 20 nA: at least 63.57 degrees over
+       the CI corners, each point at the three currents (commit df9ab8d);
+       at the top of the bias spread see finding 17 below
 
 Second review: the input buffer
 -------------------------------
 
 Findings 14, 15 and 17 to 19 of the second review concern the input buffer.
 It now exists on schematic, and each finding has a row of the project's own
-configuration. Every figure is from ``signoff run signoff/channel.toml`` at
-commit 295aabd, on the schematic, with IBIAS held at 20 nA.
+configuration. The figures were first taken on the schematic at commit
+295aabd; the buffer is now laid out, and each status gives the figure on its
+extraction from ``signoff run signoff/channel.toml`` at commit df9ab8d, with
+IBIAS held at 20 nA (report "Layout of the input buffer").
 
 .. list-table::
    :header-rows: 1
@@ -388,39 +391,47 @@ commit 295aabd, on the schematic, with IBIAS held at 20 nA.
      - high
      - IB of 300 nA and a buffer gain near 60
      - ``settling`` bench at Rs = 275 ohm, row ``settling``
-     - met on schematic, at most 0.020 LSB (fs_hot)
+     - met on extraction, at most 0.169 LSB (fs_hot); 0.020 LSB on the
+       first design's schematic, before the sixth fold sink a side lowered
+       the gain
    * - 15, INL through Rct
      - high
      - IB of 300 nA and a buffer gain near 60
      - ``inbuf_dc`` bench, row ``inbuf_inl_share``; the printed share
        against a hand value from the bow of the common-gate device's VGS
        (``make test``)
-     - met on schematic, at most 0.021 LSB (ff_hot), 0.045 LSB at ss_cold
-       with IBIAS at 15 nA
+     - met on extraction, at most 0.026 LSB (ff_hot); 0.045 LSB at ss_cold
+       with IBIAS at 15 nA on the first design's schematic, not run again
    * - 17, input margin at full-scale current
      - medium
      - the loop bench runs -50, 0 and +50 nA at every point
      - ``loop`` bench, row ``input_phase_margin``
-     - met on schematic, at least 60.8 degrees (sf_cold, Rs = 10 kohm,
-       Cdl = 100 pF); with IBIAS at 29.7 nA the same case falls to 42.5
-       degrees, which stands on the pending list
+     - met on extraction, at least 63.57 degrees (ff_hot, Rs = 275 ohm,
+       Cdl = 100 pF); with IBIAS at 29.7 nA, the top of the bias spread,
+       the extracted buffer keeps 54.98 degrees at sf_cold (Rs = 10 kohm,
+       Cdl = 100 pF), 0.02 under the row's limit, and 57.08 to 63.43 at the
+       other CI corners (42.5 on the first design's schematic); that case is
+       no row of the specification and is not gated
    * - 18, settling at Rs = 10 kohm
      - high
      - row ``settling_rs10k`` with three recorded attempts
      - ``settling`` bench at Rs = 10 kohm; report "Settling at Rs = 10
        kohm"
-     - out of reach: 9.12 LSB at fs_hot after three attempts; a step
-       settles within 0.5 LSB in the third frame
+     - out of reach: 12.65 LSB at fs_hot on extraction (9.12 LSB on the
+       first design's schematic), after three attempts whose records
+       ``out_of_reach`` names
    * - 19, offset currents in the budgets
      - medium
      - offset current bound of 2.5 nA from IB against its twin and the
        buffer's offset
      - ``inbuf_dc`` bench, rows ``ib_match``, ``ib_sigma`` and
        ``inbuf_offset``
-     - ``ib_match`` met (at most 0.159 %), ``ib_sigma`` met (0.078 %);
-       ``inbuf_offset`` missed (5.24 mV sigma against 0.33 mV), and the
-       systematic offset reaches 4.68 mV at fs_hot, so the budget is broken
-       (report "Input buffer on schematic", section Offset)
+     - on extraction ``ib_match`` met (at most 0.168 %), ``ib_sigma`` met
+       (0.081 %, 0.084 % over 200 samples); ``inbuf_offset`` missed (7.21
+       mV sigma, 6.80 mV over 200 samples, against 0.33 mV), and the
+       systematic offset reaches 5.43 mV at fs_hot, so the budget is broken
+       (reports "Input buffer on schematic", section Offset, and "Layout of
+       the input buffer")
 
 Review of build step 4: matched devices
 ---------------------------------------
@@ -429,9 +440,10 @@ Findings 21, 22 and 25 of the review of build step 4 concern the matched
 devices of the reference mirrors and of the IB source with its twin. The
 library now draws such devices as string mirrors (kind ``strings``), and the
 reference rows ``string_n1to1`` and ``string_p1to1to1`` are signed off with
-the primitive library. The blocks that use them (``refs``, and the IB source
-in the input buffer's layout) are not built yet, so the rows of the
-specification that the findings name are still on the pending list. Figures
+the primitive library. The input buffer now draws IB and its twin with them
+(``string_p_ib``, a gated string mirror, and ``string_n_ib``); ``refs`` is
+not built yet, so the rows of the specification that the findings name are
+still on the pending list. Figures
 are from ``signoff run signoff/primitives.toml`` at commit 792f750 (report
 "String mirrors").
 
@@ -515,9 +527,56 @@ every CI corner (report "Layout of the integrator amplifier", commit
 The loop with the extracted amplifier has about 6 degrees less margin at
 every CI corner than the whole schematic (75.8 degrees at ff_hot against
 81.8), which stays above the 55 of ``phase_margin``; the row itself is
-judged once the input buffer is laid out. The block is 9287 um2 with its
+judged now that the input buffer is laid out: 73.82 degrees at ff_hot with
+both blocks extracted (commit df9ab8d). The block is 9287 um2 with its
 compensation array, against 4000 um2 for the amplifier, its quad and the
 compensation in the plan's area table; each bias device carries its own
 ring, and the compensation array's dummy ring is twice its budget. The area
 is a stretch row of the channel and is not judged until the channel is laid
 out.
+
+Layout of the input buffer
+--------------------------
+
+The input buffer is laid out (``blocks/inbuf/build.tcl``) and signed off
+with the channel's configuration: drc, lvs (218 devices), pex and lef pass,
+and ``input_phase_margin``, ``phase_margin``, ``settling``,
+``inbuf_inl_share``, ``ib_match`` and ``ib_sigma`` hold on its extraction at
+every CI corner; ``inbuf_offset`` is missed and ``settling_rs10k`` is out of
+reach, both on the pending list (report "Layout of the input buffer", commit
+df9ab8d). The case below was found by the extraction, and finding 22 bears on
+the block's device count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - the buffer amplifier's output node has no room for wiring (found on
+       the first extraction)
+     - high
+     - the design put a 2 fF gate on GATE to balance the input loop between
+       Rs = 275 ohm and Rs = 10 kohm; the extraction adds 4.4 fF there even
+       with GATE on short metal-2 lines, and each femtofarad costs about 3
+       degrees at Rs = 275 ohm, Cdl = 100 pF; the gate is removed and a
+       sixth fold sink a side lowers the amplifier's output resistance
+     - ``input_phase_margin`` on the extracted block at every CI corner;
+       the attribution by deleting extracted capacitors is in the report
+     - met: 63.57 degrees at ff_hot (38.47 with the first routing); the
+       schematic alone now has 51.6 degrees at sf_cold with Rs = 10 kohm,
+       and signoff judges the extraction; the offset rose from about 5.2
+       to 6.8 mV and the supply by 0.24 uA
+   * - 22, device budget of the CI transients
+     - high
+     - IB and its twin as string mirrors of 20 um gates
+     - LVS device count of ``inbuf``; the run times of its benches in the
+       report
+     - open: the extracted buffer holds 218 MOS, 144 of them in its two
+       string mirrors and 14 in P0; the loop bench took 553 s at tt on
+       one core with both blocks extracted, against 290 s with the
+       amplifier alone
+

@@ -180,8 +180,9 @@ t::check "blocks: a shape on an unchecked layer (a cut) is left to its own stack
 t::check "blocks: the built input buffer passes every check, each primitive judged in place" {
     lassign [t::layout --block inbuf] code lines
     t::expect {$code == 0} "exit status $code: [join $lines { | }]"
-    # 49 placed primitives, centroid and ring each, row ends of the 6 with rows, and the block's ring
-    t::expect {[lsearch -glob $lines "ring pass inbuf: one closed loop around * device shapes*"] >= 0} \
+    # 50 placed primitives, centroid, row ends and ring each (row ends judged on the 6 with rows), and the block's ring
+    t::expect {[llength $lines] == 151} "[llength $lines] lines: [join $lines { | }]"
+    t::expect {[lsearch -glob $lines "ring pass inbuf: one closed loop around 218 device shapes*"] >= 0} \
         "no block ring line: [join $lines { | }]"
     t::expect {[llength [lsearch -all -glob $lines "* FAIL *"]] == 0} "a FAIL: [join $lines { | }]"
     foreach cell {string_n_ib#1 string_n_ib#2 string_p_ib#1 string_p_ib#2 quad_p_fast mirror_plvt_top} {

@@ -171,7 +171,8 @@ t::check "tables: each mirror and quad of a table has its sign-off row" {
                 set row "\[\[spec\]\]\nname = \"${cell}_ratio\"\nfigure = \"sizes.${cell}_err_pct\"\nmax = 0.5\n"
             }
             strings {
-                set outputs [lrange [naptile::port_names $row] 1 end-1]
+                # the outputs measured against IN, or against OUT1 in a gated row
+                set outputs [lindex [naptile::strings::measured $row] 1]
                 set figure [expr {[llength $outputs] == 1 ? $cell : "${cell}_[string tolower [lindex $outputs end]]"}]
                 set row "\[\[spec\]\]\nname = \"${figure}_ratio\"\nfigure = \"sizes_strings.${figure}_err_pct\"\nmax = 0.1\n"
             }

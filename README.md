@@ -10,7 +10,7 @@ naptile is a Magic Tcl library for the SKY130 process (sky130A under `$PDK_ROOT`
 
 ## Tools
 
-The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT` is not set, but Magic's start command and the `.lib` line of an ngspice deck below need it in the environment (`export PDK_ROOT=/opt/pdk` for a kit installed there). The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet; of its blocks, the integrator amplifier is laid out and the input buffer is not. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
+The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT` is not set, but Magic's start command and the `.lib` line of an ngspice deck below need it in the environment (`export PDK_ROOT=/opt/pdk` for a kit installed there). The build needs Magic, ngspice and tclsh 8.6, the layout checks Python 3 with KLayout's `klayout.db` module, and the symbol tests xschem. Sign-off needs `signoff`, which runs the kit's DRC decks, Magic and netgen for LVS, extraction, the LEF check and the specification benches. Only a run whose last line is `SIGNOFF PASS` is signed off. The primitive library ends `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built or not laid out yet; both of its blocks so far, the integrator amplifier and the input buffer, are laid out. A size table of one's own is signed off by `signoff/table.toml` (section "Tables of one's own").
 
     signoff run signoff/primitives.toml
     signoff run signoff/channel.toml
@@ -34,6 +34,9 @@ The kit is read from `$PDK_ROOT/sky130A`. `make` takes `/opt/pdk` when `PDK_ROOT
 | `quad_plvt_long` | the lvt quad with units of 10/4 um, the integrator amplifier's input pair |
 | `string_n1to1` | 1:1 nfet_01v8 string mirror, input and output each two parallel strings of 40 gates of 2/20 um (4/800 um a side), pattern ABBA repeated over 160 columns |
 | `string_p1to1to1` | 1:1:1 pfet_01v8 string mirror, a diode and two outputs, each one string of 33 gates of 8/20 um (8/660 um), pattern ABCCBA repeated with a Latin block of nine columns at the centre |
+| `string_n_ib` | 1:1 nfet_01v8 string mirror, each group one string of 20 gates of 5/20 um (5/400 um); the input buffer's N0 and N1, two rows in parallel |
+| `string_p_ib` | gated pfet_01v8 string mirror (ratio G:1:1): two output groups OUT1 and OUT2 on a gate G of their own, each one string of 14 gates of 10/20 um (10/280 um); the input buffer's P1 and P2, two rows in parallel on P0's gate |
+| `device_p_narrow` | one pfet_01v8 of seven 0.84/20 um gates in series; two in series are the input buffer's P0 |
 | `mim_2x2` | 2x2 active MiM units (1.24 pF) between TOP and BOT, in a ring of 12 dummy units |
 | `mim_4x4` | 4x4 active MiM units (4.96 pF, the channel's feedback capacitor) between TOP and BOT, in a ring of 20 dummy units |
 | `res_xhigh` | four res_xhigh_po segments of 0.35 by 10 um in series from R0 to R1, a dummy segment at each end of the row, p-tap guard ring as port SUB |
@@ -52,7 +55,7 @@ In `res_xhigh` each segment is a uhrpoly body between two xpc heads, and the seg
 
 A string mirror is one row of single-gate columns between a dummy column at each end. A matched device is a string of columns of one group joined in series on metal, so that a device of L = 800 um is 40 gates of the longest L that the models cover rather than a stack on one diffusion strip, whose length the latch-up reach limits. The l column of a strings row is the gate of one column, the stack column the columns of one string, the ratio the parallel strings (fingers) of the input group and of each output group, and iunit the current of one finger. Every output finger has the width of an input finger, because nfet_01v8 strings of 2 um columns against 4 um columns at the same W/L and 20 nA err by -5.4 to -9.4 % over the five process corners (finger widths in one mirror of the table are therefore equal by construction). The columns of all groups are interleaved by `naptile::interleave` so that every group's mean column lies at the row's centre. Even counts are placed in mirror pairs, in rounds that run forwards and back (ABBA, ABCCBA), one odd count takes the centre column and three odd counts take the Latin block ABCBCACAB there. Two odd counts in a row of even length cannot balance and are refused. Within a group the fingers are folded over its columns (a b b a), so that each finger keeps the centre as well when its column count is even.
 
-The drain end of every string is the top of its last column, and the links alternate between the bottom and the top from there, so that the rail end of a string of an even count is at the top. Each column end is taken by a metal-1 stub to a metal-2 track, the links on tracks packed next to the row above and below it, the outputs and IN on full-length tracks above those, and a rail end straight into the ring. All active gates lie on one poly line with a contact in every gap to IN. A strings row has two or three groups, whose ports are IN and OUT, or IN, OUT1 and OUT2, and the rail. The reader refuses a row whose tracks take the columns past the latch-up reach (nine strings of 40 gates of 20 um are refused at 16.085 um, six pass at 14.585 um) and a gate past the models, as for any MOS row.
+The drain end of every string is the top of its last column, and the links alternate between the bottom and the top from there, so that the rail end of a string of an even count is at the top. Each column end is taken by a metal-1 stub to a metal-2 track, the links on tracks packed next to the row above and below it, the outputs and IN on full-length tracks above those, and a rail end straight into the ring. All active gates lie on one poly line with a contact in every gap to IN. A strings row has two or three groups, whose ports are IN and OUT, or IN, OUT1 and OUT2, and the rail. A ratio written G:A:B makes a gated row: no group is a diode, every group has an output of its own (OUT1, OUT2), and the gate line goes to a track G beyond the outputs, for strings that take their gate from a diode outside the row (the input buffer's P1 and P2 on P0). Its bench drives G from OUT1's voltage through a unity source, so that OUT1 takes the input current as a diode would, and holds OUT2 against it. The reader refuses a row whose tracks take the columns past the latch-up reach (nine strings of 40 gates of 20 um are refused at 16.085 um, six pass at 14.585 um) and a gate past the models, as for any MOS row.
 
 The common-centroid placement is computed by `naptile::arrange`, which pairs every slot with its mirror image through the centre of the array and hands whole pairs to each group. A ratio whose coordinate sums cannot be whole, such as 3:5 in eight units, is refused, and `naptile::balance` takes the smallest multiple that balances within 64 units in all, refusing a ratio that needs more. The limit was 32 until the 1:60 mirror of the integrator amplifier, which balances in 61 units.
 
@@ -112,7 +115,7 @@ Every primitive takes its ports, in order, from one list in `naptile/ports.tcl`.
 | kind | ports (direction, use) |
 |---|---|
 | mirror | IN (input), OUT (output), VSS or VDD (inout, ground or power, from the device's rail) |
-| strings | IN (input), OUT (output) for two groups or OUT1, OUT2 (output) for three, VSS or VDD (inout, from the device's rail) |
+| strings | IN (input), OUT (output) for two groups or OUT1, OUT2 (output) for three, VSS or VDD (inout, from the device's rail); a gated row OUT1, OUT2 (output), G (input) and the rail |
 | device | D (inout), G (input), S (inout), B (inout) |
 | quad | DA, DB (output), GA, GB (input), S, B (inout) |
 | mim | TOP, BOT (inout) |
@@ -181,7 +184,7 @@ The columns of a row are those of `primitives/sizes.tbl`, whose head comments gi
 | device | nfet_01v8, pfet_01v8 or pfet_01v8_lvt for MOS kinds, cap_mim_m3_1 or res_xhigh_po |
 | w, l | um, of one gate of a stack, of one MiM top plate or of one resistor segment |
 | stack | gates in series in one unit, columns in series in one string, or resistor segments in series (`-` for a MiM array) |
-| ratio | A:B for a mirror (input:output units before balancing), A:B or A:B:C for a string mirror (the fingers of each group), `-` for a device, 4:4 for a quad, columns x rows of active units for a MiM array |
+| ratio | A:B for a mirror (input:output units before balancing), A:B or A:B:C for a string mirror (the fingers of each group), G:A:B for a gated string mirror, `-` for a device, 4:4 for a quad, columns x rows of active units for a MiM array |
 | rows | 1 for a mirror, string mirror or device, 2 for a quad, `-` otherwise |
 | iunit | the design current of one unit or finger (such as 20n), which the table's bench feeds; `-` for MiM arrays and resistors |
 
@@ -269,14 +272,20 @@ The extraction renumbers every device, so the `op` bench is a script, `benches/o
 
 ## Input buffer
 
-`blocks/inbuf/inbuf.spice` is the schematic of the input buffer `inbuf` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS): a folded-cascode buffer amplifier from `quad_p_fast`, `mirror_plvt_top` and the `device_*` cells of the size table, the common-gate device `device_n_cg`, and IB with its twin as strings of 20 um gates in `blocks/inbuf/strings.spice`. SENSE is tied to IN in the channel. The sizes are in the block rules (`doc/blocks.rst`), the figures in the reports "Input buffer on schematic" and "Settling at Rs = 10 kohm".
+`blocks/inbuf/inbuf.spice` is the schematic of the input buffer `inbuf` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS): a folded-cascode buffer amplifier from `quad_p_fast`, `mirror_plvt_top` and the `device_*` cells of the size table, the common-gate device `device_n_cg`, and IB with its twin from `string_p_ib`, `string_n_ib` and `device_p_narrow`. SENSE is tied to IN in the channel. The sizes are in the block rules (`doc/blocks.rst`), the figures in the reports "Input buffer on schematic" and "Settling at Rs = 10 kohm".
 
 | bench | prints | row |
 |---|---|---|
-| `benches/inbuf_dc.sp` | saturation margins at -50, 0 and +50 nA, `vos_mv`, `ib_na`, `twin_na`, `ib_diff_pct`, `ib_match_pct`, `idd_ua`, and the delivered current over 17 electrode currents into `inbuf_dc`, which `checks/inl_share.tcl` reads | `inbuf_inl_share`, `ib_match`, `ib_sigma` and `inbuf_offset` (40 samples) |
+| `benches/inbuf_dc.tcl` with `benches/inbuf_dc.sp` | the smallest saturation margin at -50, 0 and +50 nA over the devices found by their nets, `vos_mv`, `ib_na`, `twin_na`, `ib_diff_pct`, `ib_match_pct`, `idd_ua`, and the delivered current over 17 electrode currents into `inbuf_dc`, which the script passes to `checks/inl_share.tcl` | `inbuf_inl_share`, `ib_match`, `ib_sigma` and `inbuf_offset` (40 samples) |
 | `benches/settling.sp` | the error current after a step from -50 to +50 nA and back, in LSB per second, into `settle_up` and `settle_down`, which `checks/settling.tcl` integrates over the t1 of the frames that start 200 us after each step | `settling` (Rs = 275 ohm), `settling_rs10k` (Rs = 10 kohm, out of reach) |
 
-`sh runs/settling_rs10k/run.sh` runs the settling trials of the report on a buffer variant. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+`sh runs/settling_rs10k/run.sh` runs the settling trials of the report on a buffer variant. Its variants and `runs/settling_rs10k/strings.spice` keep the strings of the schematic of their commit, and `runs/settling_rs10k/attempt1.md` to `attempt3.md` are the records of the three attempts that `out_of_reach` of the row names.
+
+The `inbuf_dc` bench is a script for the same reason as the `op` bench: `benches/inbuf_dc.tcl` reads the netlist that signoff gives, chooses every MOS with a diffusion end on TAIL, FL, FR, X, GATE, OUT, IN, TWIN, N0 or P0 that is not diode-connected (42 devices), writes their margins into `benches/inbuf_dc.sp` at its @PROBES@ line, runs it and passes the sweep to `checks/inl_share.tcl`.
+
+### Layout of the input buffer
+
+`blocks/inbuf/build.tcl` places the 50 built cells of the schematic in rows (from the bottom: the two `string_n_ib` rows; the bias strings, the quad, the twelve fold sinks, the cascodes, the top mirror and the common-gate device; the tail and bias devices; the two `string_p_ib` rows; P0 standing at the right) and joins them on metal 3 and metal 4 over the cells. GATE and X, whose capacitance sets the input loop's margin, run as short metal-2 lines onto the top mirror's tracks instead. Every wire that the script draws carries its net (`naptile::block::net`), and the build stops when two wires of different nets on one metal touch or lie closer than the metal's least space (`naptile::block::clashes`), which Magic's rule check does not see. Ports: IN, SENSE, VWE, OUT and VSS on the lower edge, TWIN, IBIAS and VDD on the upper. `python3 scripts/render_layout.py build/gds/inbuf.gds inbuf doc/inbuf.png 1200` draws the picture of `doc/blocks.rst`. Figures, times and the layout checks are in the report "Layout of the input buffer". The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
 
 ## Layout checks
 
@@ -329,5 +338,5 @@ Every argument is checked before a file is read. The script fails on no argument
 | `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
 | `blocks/` | hand-written schematics of the channel's blocks, one folder a block, and the layout script of each block laid out (`blocks/opamp/build.tcl`) |
-| `doc/` | design review table, block rules and the amplifier's layout picture (`doc/opamp.png`, from `scripts/render_layout.py`) |
+| `doc/` | design review table, block rules and the layout pictures of the amplifier and the input buffer (`doc/opamp.png`, `doc/inbuf.png`, from `scripts/render_layout.py`) |
 | `runs/` | short reports of runs, each naming its command and commit |

@@ -1,5 +1,7 @@
 # Input buffer on schematic
 
+This report holds the first design of the buffer, on its schematic (figures of commit 295aabd unless a line names another). The layout changed the design: IB and its twin became cells of the size table, the gate on GATE was removed and a sixth fold sink a side was added. The present design and its figures on extraction are in the report "Layout of the input buffer".
+
 `inbuf` holds IN at VWE with a regulated common-gate stage. A folded-cascode buffer amplifier (pfet_01v8 pair of four 8/1 um units a side, about 400 nA a side, nMOS sinks, cascodes and a pfet_01v8_lvt top mirror) drives the gate of the common-gate device, which passes IB - IIN from OUT into IN. IB is sunk at IN by a string of 20 nfet gates of 10/20 um, and its twin is sourced into TWIN by a string of 14 pfet gates of 20/20 um, each copied from its own diode string. All figures below are from `signoff run signoff/channel.toml` at commit 295aabd on the schematic, with IBIAS held at 20 nA by the benches, unless a line says otherwise.
 
 | row | bound | tt | ss_cold | ff_hot | sf_cold | fs_hot |

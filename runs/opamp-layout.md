@@ -53,7 +53,7 @@ The `op` bench now finds the 21 devices that must saturate by their nets (`bench
 
 ### Loop margin with the extracted amplifier
 
-`phase_margin` comes from the `loop` bench, which holds the input buffer as well. Signoff judges the row only when every cell of the bench is laid out, so the row stays pending until the input buffer is drawn. In the same run it measured the row with the extracted amplifier and `mim_4x4` and the input buffer on schematic (the item `phase_margin/schematic` of the report). The smallest margin over the 48 points of each corner, in three runs of commit 87feacb: the whole schematic (`signoff sim signoff/channel.toml loop --schematic`), the amplifier on schematic with `mim_4x4` extracted (the same command without `--schematic`, on a copy of the configuration named `iso` whose `opamp` had no layout, not committed), and both extracted (the sign-off run):
+`phase_margin` comes from the `loop` bench, which holds the input buffer as well. Signoff judges the row only when every cell of the bench is laid out, so the row stayed pending until the input buffer was drawn (report "Layout of the input buffer": 73.82 degrees at ff_hot with both blocks extracted). In the same run it measured the row with the extracted amplifier and `mim_4x4` and the input buffer on schematic (the item `phase_margin/schematic` of the report). The smallest margin over the 48 points of each corner, in three runs of commit 87feacb: the whole schematic (`signoff sim signoff/channel.toml loop --schematic`), the amplifier on schematic with `mim_4x4` extracted (the same command without `--schematic`, on a copy of the configuration named `iso` whose `opamp` had no layout, not committed), and both extracted (the sign-off run):
 
 | corner | schematic (deg) | `mim_4x4` extracted (deg) | amplifier and `mim_4x4` extracted (deg) |
 |---|---|---|---|
@@ -109,4 +109,4 @@ Each bench at tt on one core, `/usr/bin/time taskset -c 7 signoff sim signoff/ch
 
 With the mirrors of commit 02c3e93 the same loop run took 441.0 s extracted and 435.5 s on the schematic, and one `dcgain` run had 769 equations on the extracted netlist: the bias mirrors' 102 MOS, each with the internal nodes of its model, were most of the amplifier's cost. The extraction adds one equation to the loop and the gain benches, because a C extraction adds capacitors between existing nets. The loop bench is the channel's costliest today; its 240 runs at the five CI corners come to about 24 minutes of one core.
 
-`.ci/run` on fresh clones under `taskset -c 0,1` with an environment cleared by `env -i` but for PATH and CI=true: 30 min 49 s at commit 0571986 and 28 min 25 s at commit 12f399c (the two previous merges, whose records were not committed then), and 24 min 15 s at commit 72e6781, the first with the amplifier's layout, with exit status 0, `SIGNOFF PASS` for the primitives and the example table and `SIGNOFF OPEN` for the channel. In that run the channel's spec check took 853.6 s and the primitives' 327.5 s, by their reports' own times. The run on the commit that adds this paragraph is recorded with the next change's records.
+`.ci/run` on fresh clones under `taskset -c 0,1` with an environment cleared by `env -i` but for PATH and CI=true: 30 min 49 s at commit 0571986 and 28 min 25 s at commit 12f399c (the two previous merges, whose records were not committed then), and 24 min 15 s at commit 72e6781, the first with the amplifier's layout, with exit status 0, `SIGNOFF PASS` for the primitives and the example table and `SIGNOFF OPEN` for the channel. In that run the channel's spec check took 853.6 s and the primitives' 327.5 s, by their reports' own times. The same command gave 24 min 14 s at commit ef698c7 and 22 min 33 s at commit 285dcea, each with exit status 0 and 397 tests; the runs with the input buffer laid out are in the report "Layout of the input buffer".
