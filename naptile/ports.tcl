@@ -21,9 +21,8 @@ proc naptile::port_list {row} {
         # one output for two groups, numbered outputs for more; a row with a
         # gate of its own numbers every group and takes G after them
         set groups [llength [dict get $row fingers]]
-        set gated [expr {[dict exists $row gated] && [dict get $row gated]}]
         set list {}
-        if {$gated} {
+        if {[strings::gated $row]} {
             for {set k 1} {$k <= $groups} {incr k} {
                 lappend list [list OUT$k output signal]
             }

@@ -226,12 +226,6 @@ foreach {name fields pattern} {
     "a gate past the models"      "s strings nfet_01v8 2.0 20.2 40 2:2 1 10n"   "*L 20.2 um of nfet_01v8 at W 2.0 um is above 20.195 um, the largest that its models cover*"
     "a narrow pfet gate of 20 um" "s strings pfet_01v8 0.42 20.0 4 1:1 1 10n"   "*L 20.0 um of pfet_01v8 at W 0.42 um is above 19.965 um*"
     "nine strings of 20 um gates" "s strings nfet_01v8 2.0 20.0 40 3:3:3 1 10n" "*s: diffusion lies 16.085 um from the nearest ring contact, past the 14.915 um latch-up limit*"
-} {
-    t::check "strings: $name is refused" [list t::refuses \
-        [list apply {{fields} {naptile::arranged [naptile::sizes::parse $fields call sky130A]}} $fields] $pattern]
-}
-
-foreach {name fields pattern} {
     "a gated row of one group"    "s strings pfet_01v8 10.0 20.0 14 G:2 1 10n"   "*ratio 'G:2' is not written as A:B or A:B:C*"
     "a gated group without fingers" "s strings pfet_01v8 10.0 20.0 14 G:0:2 1 10n" "*ratio G:0:2 has a group without fingers*"
     "a gate letter not first"     "s strings pfet_01v8 10.0 20.0 14 2:G:2 1 10n" "*ratio '2:G:2' is not written as A:B or A:B:C*"

@@ -205,7 +205,7 @@ The table is signed off, once it is built, with
 
     signoff run signoff/table.toml -D table=name
 
-which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. A string mirror is held in the same way at each output, within 0.1 % of its finger ratio, the systematic share that the plan gives the reference mirrors (`CELL_ratio`, or `CELL_out1_ratio` and `CELL_out2_ratio` for three groups). Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors, string mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The example table's figures and a trial of this section on a clean clone are in the report "Tables of one's own". The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
+which runs drc, lvs, pex and lef on every cell of `build/name/` and the table's bench at every CI corner. Without `-D` the configuration takes the example table `tests/cases/example.tbl`, which must then be built into `build/example/`. Each mirror is held to its own ratio (`CELL_ratio`, the output current with OUT held at the voltage of IN, within 0.5 % of B/A, the limit of the reference mirrors). Because both drains sit at one voltage, that row catches a unit wired to the wrong group or a leak in the layout. It does not hold the error that the output resistance gives when OUT sits at another voltage, which depends on the circuit that the mirror is placed in. A string mirror is held in the same way at each output, within 0.1 % of its finger ratio, the systematic share that the plan gives the reference mirrors (`CELL_ratio`, or `CELL_out1_ratio` and `CELL_out2_ratio` for three groups; a gated row of two groups holds OUT2 against OUT1 as `CELL_ratio`). Each quad is held to the reference quad's offset (`CELL_offset`, at most 0.2 mV as a differential pair). A device is held to a stack of kit devices of its size beside it in the bench (`CELL_stack`, drain current within 0.5 % at |VGS| = |VDS| = VDD / 2), and a resistor to its count of segments (`CELL_segments`, its resistance over that of one kit segment, within half a segment). An array must hold at least its count of active units less half a unit (`CELL_units`, its capacitance over that of one kit unit). The wiring between the plates only adds to an array and has no upper bound, because at small units it is a large share: 23 % of a 2x2 array of 1 x 1 um units at tt and 31 % at ff_hot, against 1.0 % for `mim_4x4` (`signoff sim signoff/primitives.toml sweep --corner C` and `sizes --corner tt` at commit bd6f595). The spread of mirrors, string mirrors and quads over 40 mismatch samples at tt, a device's drain current, an array's capacitance and wiring share and a resistor's resistance are printed as stretch rows for the datasheet and gate nothing. A clean table ends `SIGNOFF PASS`, and the report is in `build/signoff/table-name/`. The example table's figures and a trial of this section on a clean clone are in the report "Tables of one's own". The build writes the same bench for the reference tables into `build/bench/`, and `signoff/primitives.toml` takes the rows of both from there, so every reference cell and every row of the sweep is simulated and its spread recorded.
 
 ## Size sweep
 
