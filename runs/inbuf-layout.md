@@ -134,3 +134,5 @@ Each bench at tt on one core, `/usr/bin/time taskset -c 7 signoff sim signoff/ch
 | `settling` | 2 | 8.82 s | 5.90 s |
 
 `inbuf_dc` and `loop` are the channel's costliest benches. The loop bench took 289.8 s at tt with only the amplifier extracted (report "Layout of the integrator amplifier"); the extracted buffer's 218 MOS, each string gate with the internal nodes of its model, add to every one of its 240 runs at the CI corners. `inbuf_dc` runs 45 times at the CI corners, about 7 s each on one core.
+
+`.ci/run` on a fresh clone of commit e774227 under `taskset -c 0,1`, with an environment cleared by `env -i` but for PATH and CI=true, took 38 min 28 s with exit status 0: 423 tests passed, `SIGNOFF PASS` for the primitives and the example table and `SIGNOFF OPEN` for the channel. The channel's spec check took 1640 s there and the primitives' 349 s, by their reports' own times, against 853.6 s and 327.5 s at commit 72e6781 with the amplifier alone laid out (report "Layout of the integrator amplifier"); the loop bench with both blocks extracted is most of the difference, and the run stays within the 60 minutes of the plan's CI budget. The run of the commit that adds this paragraph is recorded with the next change's records.
