@@ -19,56 +19,21 @@ namespace eval inbuf_dc {
 proc inbuf_dc::main {} {
     variable signals
     variable figures
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "inbuf_dc: $name is not set; signoff runs this bench"
-        }
-    }
-    set here [file dirname [file normalize [info script]]]
-    set root [file dirname $here]
+    op::environment inbuf_dc
     set subcircuits [op::subcircuits [op::slurp $::env(SIGNOFF_NETLIST)]]
     if {![dict exists $subcircuits inbuf]} {
         error "inbuf_dc: $::env(SIGNOFF_NETLIST) has no subcircuit inbuf"
     }
     set chosen [op::saturating [op::devices $subcircuits inbuf] $signals]
-    set lines [op::margins $chosen]
-    set deck [op::slurp [file join $here inbuf_dc.sp]]
-    foreach marker {@PROBES@ @HEADER@ @NETLIST@} {
-        if {[string first $marker $deck] < 0} {
-            error "inbuf_dc: benches/inbuf_dc.sp has no $marker"
-        }
+    set deck [op::deck inbuf_dc [list @PROBES@ [join [op::margins $chosen] \n]]]
+    foreach {name value} [op::simulate inbuf_dc $deck $figures] {
+        puts "$name = $value"
     }
-    set deck [string map [list @PROBES@ [join $lines \n] \
-        @HEADER@ [file normalize $::env(SIGNOFF_HEADER)] @NETLIST@ [file normalize $::env(SIGNOFF_NETLIST)]] $deck]
-    set run [file join $::env(SIGNOFF_DIR) inbuf_dc_run.sp]
-    set channel [open $run w]
-    puts -nonewline $channel $deck
-    close $channel
-    set here_now [pwd]
-    cd $::env(SIGNOFF_DIR)
-    try {
-        if {[catch {exec ngspice -b $run 2>@1} log]} {
-            error "inbuf_dc: ngspice failed: [string range $log end-600 end]"
-        }
-        set channel [open inbuf_dc_run.log w]
-        puts $channel $log
-        close $channel
-        if {[regexp -nocase {error} $log]} {
-            error "inbuf_dc: ngspice reported an error: [lindex [regexp -all -inline -line {^.*[Ee]rror.*$} $log] 0]"
-        }
-        foreach name $figures {
-            if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-                error "inbuf_dc: ngspice printed no value of $name"
-            }
-            puts "$name = $value"
-        }
-        if {[catch {exec tclsh [file join $root checks inl_share.tcl] inbuf_dc 2>@1} share]} {
-            error "inbuf_dc: the INL share failed: $share"
-        }
-        puts $share
-    } finally {
-        cd $here_now
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {exec tclsh [file join $root checks inl_share.tcl] inbuf_dc 2>@1} share]} {
+        error "inbuf_dc: the INL share failed: $share"
     }
+    puts $share
     puts "saturating_devices = [llength $chosen]"
 }
 

@@ -164,44 +164,68 @@ proc op::slurp {path} {
     return $text
 }
 
-proc op::main {} {
+# the bench's environment from signoff, or an error naming the bench
+proc op::environment {who} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} {
-            error "op: $name is not set; signoff runs this bench"
+            error "$who: $name is not set; signoff runs this bench"
         }
     }
-    set here [file dirname [file normalize [info script]]]
+}
+
+# the bench's template benches/WHO.sp with its marked lines filled in from map
+# and its @HEADER@ and @NETLIST@ lines naming signoff's files
+proc op::deck {who map} {
+    set deck [slurp [file join [file dirname [file normalize [info script]]] $who.sp]]
+    lappend map @HEADER@ [file normalize $::env(SIGNOFF_HEADER)] @NETLIST@ [file normalize $::env(SIGNOFF_NETLIST)]
+    foreach {marker value} $map {
+        if {[string first $marker $deck] < 0} {
+            error "$who: benches/$who.sp has no $marker"
+        }
+    }
+    return [string map $map $deck]
+}
+
+# the deck run by ngspice in SIGNOFF_DIR as WHO_run.sp, its log kept as
+# WHO_run.log; returns the value of each figure, which the log must print
+proc op::simulate {who deck figures} {
+    set here [pwd]
+    cd $::env(SIGNOFF_DIR)
+    try {
+        set channel [open ${who}_run.sp w]
+        puts -nonewline $channel $deck
+        close $channel
+        if {[catch {exec ngspice -b ${who}_run.sp 2>@1} log]} {
+            error "$who: ngspice failed: [string range $log end-600 end]"
+        }
+        set channel [open ${who}_run.log w]
+        puts $channel $log
+        close $channel
+    } finally {
+        cd $here
+    }
+    if {[regexp -nocase {error} $log]} {
+        error "$who: ngspice reported an error: [lindex [regexp -all -inline -line {^.*[Ee]rror.*$} $log] 0]"
+    }
+    set values {}
+    foreach name $figures {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            error "$who: ngspice printed no value of $name"
+        }
+        lappend values $name $value
+    }
+    return $values
+}
+
+proc op::main {} {
+    environment op
     set subcircuits [subcircuits [slurp $::env(SIGNOFF_NETLIST)]]
     if {![dict exists $subcircuits opamp]} {
         error "op: $::env(SIGNOFF_NETLIST) has no subcircuit opamp"
     }
     lassign [probes [devices $subcircuits opamp]] lines first second count
-    set deck [slurp [file join $here op.sp]]
-    foreach marker {@PROBES@ @FIRST@ @SECOND@ @HEADER@ @NETLIST@} {
-        if {[string first $marker $deck] < 0} {
-            error "op: benches/op.sp has no $marker"
-        }
-    }
-    set deck [string map [list @PROBES@ $lines @FIRST@ $first @SECOND@ $second \
-        @HEADER@ [file normalize $::env(SIGNOFF_HEADER)] @NETLIST@ [file normalize $::env(SIGNOFF_NETLIST)]] $deck]
-    set run [file join $::env(SIGNOFF_DIR) op_run.sp]
-    set channel [open $run w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {[catch {exec ngspice -b $run 2>@1} log]} {
-        error "op: ngspice failed: [string range $log end-600 end]"
-    }
-    set channel [open [file join $::env(SIGNOFF_DIR) op_run.log] w]
-    puts $channel $log
-    close $channel
-    if {[regexp -nocase {error} $log]} {
-        error "op: ngspice reported an error: [lindex [regexp -all -inline -line {^.*[Ee]rror.*$} $log] 0]"
-    }
-    set printed 0
-    foreach name {sat_margin_mv tail_vsd_mv first_stage_ua second_stage_ua idd_ua} {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-            error "op: ngspice printed no value of $name"
-        }
+    set deck [deck op [list @PROBES@ $lines @FIRST@ $first @SECOND@ $second]]
+    foreach {name value} [simulate op $deck {sat_margin_mv tail_vsd_mv first_stage_ua second_stage_ua idd_ua}] {
         puts "$name = $value"
     }
     puts "saturating_devices = $count"
