@@ -1,6 +1,12 @@
 * loop bench: loop gains of the integrator and of the input buffer by Tian's method, DC servo, states 0 to 3
+* a template: benches/loop.tcl fills in the marked lines and runs it twice, first for the
+* operating point at no electrode current alone, then, starting from that point, for the
+* loops (see the script's head for why)
 
+* defaults, before the header, whose parameters of the run must win
 .param vagnd=0.8 vwe=0.5 ibias=20n state=0 cdl=100p rct=1meg rs=275
+.include @HEADER@
+.include @NETLIST@
 .param level={state == 1 ? -0.4 : state == 3 ? 0.4 : 0}
 .param reset={state == 0 ? vdd : 0}
 .param to_n={state == 0 ? 1e15 : 1}
@@ -50,28 +56,37 @@ Iin 0 in dc 0
 Vsense in sense dc 0 ac 0
 Isense 0 sense dc 0 ac 0
 
-
-* with the extracted input buffer of six fold sinks a side, the first operating point at
-* tt ended, after the solver's direct iteration and its dynamic gmin stepping, on a point
-* that is no solution of the circuit (nodes above VDD, vint 0.4 V off its level, which the
-* check below refuses). With a fixed count of gmin steps ngspice takes its spice3 gmin
-* stepping instead, and where that fails source stepping, which reaches the operating
-* point; at a point that converged without it, the margins agree to 1e-5 degrees
-.options gminsteps=100
+* the solver's options of the pass, and in the second pass the node voltages of the first
+* as nodesets
+@START@
 
 .control
 set num_threads=1
+@PASS@
+* first pass: the operating point at no electrode current, its node voltages written out
+if $?first
+  op
+  wrnodev @NODES@
+  quit 0
+end
+
 set wr_singlescale
 set k = 0
 foreach current -50n 0 50n
   alter iin dc = $current
   op
-  let vint_error_mv = (v(vint) - v(target)) * 1000
-  let in_error_mv = (v(in) - v(we)) * 1000
-  print in_error_mv
-  print vint_error_mv
-  if abs(vint_error_mv) > 10
+  * a point that is not the circuit's solution misses one of these by far (82 to 237 mV
+  * on IN were seen); the servo holds vint at its level and the buffer IN at VWE
+  let vint_off_mv = (v(vint) - v(target)) * 1000
+  let in_off_mv = (v(in) - v(we)) * 1000
+  print in_off_mv
+  print vint_off_mv
+  if abs(vint_off_mv) > 10
     echo "vint is off its level by more than 10 mV"
+    quit 1
+  end
+  if abs(in_off_mv) > 20
+    echo "IN is off VWE by more than 20 mV"
     quit 1
   end
 

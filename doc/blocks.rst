@@ -60,8 +60,9 @@ rule held.
      - ``op`` bench, row ``opamp_headroom`` of the project's configuration
    * - ``opamp``
      - The loop bench holds VINT within 10 mV of its state's level by a DC
-       servo and fails otherwise, and the margin is the smallest over every
-       downward unity crossing from 0.01 Hz.
+       servo and fails otherwise, as it fails with IN more than 20 mV off
+       VWE or an operating point that ngspice did not solve, and the margin
+       is the smallest over every downward unity crossing from 0.01 Hz.
      - ``loop`` bench and ``checks/margin.tcl``
 
 Budgets

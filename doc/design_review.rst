@@ -162,12 +162,13 @@ Findings
      - ``loop`` bench printing VINT at the operating point.
      - covered on the schematic. ``benches/loop.sp`` sets each state by a
        DC servo (an inductor of 1e17 H from VINT, shifted by the state's
-       level, to N), prints ``vint_error_mv`` at electrode currents of -50,
-       0 and +50 nA, and quits with an error when it exceeds 10 mV. Over
-       all 240 runs of the CI corners the error stays within 0.11 mV
-       (``signoff run signoff/channel.toml`` at commit 4ae4eb7). No planted
-       case makes the servo miss; the check is a plain comparison in the
-       deck
+       level, to N), prints the error (now ``vint_off_mv``) at electrode
+       currents of -50, 0 and +50 nA, and quits with an error when it
+       exceeds 10 mV. Over all 240 runs of the CI corners the error stays
+       within 0.11 mV (``signoff run signoff/channel.toml`` at commit
+       4ae4eb7). The test "loop bench: a point whose VINT is off its
+       level" holds the amplifier's output at 0.3 V and requires the bench
+       to fail
    * - Phase margin at a rising crossing
      - medium
      - In integrate with Rct = 1 Mohm the loop gain rises through unity near
@@ -580,3 +581,51 @@ the block's device count.
        one core with both blocks extracted, against 290 s with the
        amplifier alone
 
+Loop bench without gmin stepping
+--------------------------------
+
+Every ac analysis of the loop bench solved its operating point again, and each
+of the fifteen solves of a point failed direct iteration and spice3 gmin
+stepping before source stepping reached it. The bench now runs twice, the
+second run starting from the first run's node voltages as nodesets
+(``benches/loop.tcl``; report "Loop bench without gmin stepping").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - an operating point that ngspice did not solve is taken as solved:
+       after a failed ladder, ngspice-45 takes the end of a 10 us transient
+       and says so in a note; such points had IN 82 to 237 mV off VWE
+     - high
+     - the bench fails when a log shows the transient fallback, and the
+       deck quits when IN is more than 20 mV off VWE (as it did for VINT
+       past 10 mV)
+     - tests "loop bench: a log that shows the transient fallback",
+       "a circuit without an operating point fails the bench" (a
+       deliberately unsolvable circuit) and "a point whose VINT is off its
+       level"; IN at most 5.58 mV off VWE over the 240 points
+     - met
+   * - the operating points took most of the CI time: 15 solves a point,
+       each by failed direct iteration, failed gmin stepping and source
+       stepping (11.5 s a point on one core, extracted)
+     - medium
+     - source stepping once at no electrode current; the measurement from
+       its node voltages as nodesets, KLU, relative tolerance 1e-4
+     - every point: no gmin stepping, one source stepping in the first run
+       and none in the second (``stepped_ops`` is 0 at all 240 points);
+       3.2 s a point; figures within 0.049 degrees and 0.19 % of the
+       crossing frequency at all 1440 loop files
+     - met; the spec check's time on two cores is in the report
+   * - from nodesets, Newton's method stops at the first step within the
+       default relative tolerance of 1e-3, which moved the input margin by
+       up to 0.37 degrees
+     - medium
+     - relative tolerance 1e-4 in the measuring run
+     - the comparison above, against source stepping at 1e-3
+     - met

@@ -81,6 +81,54 @@ proc t::bench {deck {blocks {}}} {
     return $values
 }
 
+# runs a command bench of benches/ as signoff would, in a folder of its own that t::folder
+# then holds: SIGNOFF_HEADER names the kit's tt models and the parameters given, and
+# SIGNOFF_NETLIST the netlists given, each without its own includes (by default the
+# built schematics and the hand-written blocks named); returns the exit status and
+# the output
+proc t::command_bench {script parameters blocks {netlists {}}} {
+    global env
+    variable folder
+    set folder [t::tempdir]
+    set header [file join $folder header.spice]
+    set lines [list "* tt" ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".param vdd=1.8"]
+    foreach {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    set out [open $header w]
+    puts $out [join $lines \n]
+    close $out
+    if {![llength $netlists]} {
+        set netlists [lsort [glob build/spice/*.spice]]
+    }
+    set lines {}
+    foreach netlist [list {*}$netlists {*}$blocks] {
+        set channel [open $netlist r]
+        foreach line [split [read $channel] \n] {
+            if {![string match -nocase ".include *" $line]} {
+                lappend lines $line
+            }
+        }
+        close $channel
+    }
+    set netlist [file join $folder cells.spice]
+    set out [open $netlist w]
+    puts $out [join $lines \n]
+    close $out
+    t::spiceinit $folder
+    set status 0
+    if {[catch {exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$folder \
+            [info nameofexecutable] $script 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error "$script did not run: $output"
+        }
+        set status $code
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
 # runs a Tcl script in magic with the kit loaded and naptile required;
 # returns the output, or an error with its tail when the script fails
 proc t::magic {script {environment {}}} {

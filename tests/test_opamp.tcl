@@ -28,20 +28,13 @@ t::check "opamp: crossover of the integrator loop at state 2 against GBW Cf / (C
     t::expect {abs($measured / $hand - 1) < 0.35} "crossover $measured Hz, by hand $hand Hz"
 }
 
-# the case repeats the loop of benches/loop.sp; the bench itself at state 2 must cross at
-# the same frequency, so that the two cannot drift apart
-t::check "opamp: the crossover case and benches/loop.sp at state 2 agree" {
+# the case repeats the loop of benches/loop.sp; the bench itself, run by its script at state
+# 2, must cross at the same frequency, so that the two cannot drift apart
+t::check "opamp: the crossover case and the loop bench at state 2 agree" {
     set case [dict get [lindex [t::crossover_case] 1] pm_hz]
-    set channel [open benches/loop.sp r]
-    set text [read $channel]
-    close $channel
-    set count [regsub {\.param vagnd=0\.8 vwe=0\.5 ibias=20n state=0 } $text {.param vagnd=0.8 vwe=0.5 ibias=20n state=2 } text]
-    t::expect {$count == 1} "the parameter line of benches/loop.sp was not found"
-    set deck [file join [t::tempdir] loop_state2.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    t::bench $deck {blocks/opamp/opamp.spice blocks/inbuf/inbuf.spice}
+    lassign [t::command_bench benches/loop.tcl {state 2} {blocks/opamp/opamp.spice blocks/inbuf/inbuf.spice}] status output
+    t::expect {$status == 0} "the bench exited with $status: [string range $output end-600 end]"
+    t::expect {[regexp -line {^stepped_ops = 0$} $output]} "an operating point of the second run was stepped: $output"
     # loop_1 is the run at no input current
     set bench [dict get [t::margin [list [file join $t::folder loop_1]]] pm_hz]
     t::expect {abs($bench / $case - 1) < 0.01} "bench $bench Hz, case $case Hz"

@@ -260,9 +260,11 @@ The new kind then needs a row in a size table, tests in `tests/`, its cells in `
 | `benches/op.tcl` with `benches/op.sp` | follower with its output at VAGND - 0.47 V, VAGND and VAGND + 0.47 V: `tail_vsd_mv`, `sat_margin_mv` (Vds less the larger of Vdsat and 4 UT, the least over every device that must saturate), `saturating_devices`, the stage currents and the supply | `opamp_headroom` of the project's configuration, above 0 at every CI corner |
 | `benches/dcgain.sp` | `gain_db` at 1 Hz with the output held by a DC servo at the row's `vout` | `dc_gain` |
 | `benches/offset.sp` | `vos_mv` of the follower at VAGND | `offset_sigma`, 40 samples |
-| `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, and `inbuf` with the Randles model on IN, at electrode currents of -50, 0 and +50 nA; `vint_error_mv` (the deck quits with an error past 10 mV), `in_error_mv`, and both loop gains by Tian's probe into `loop_0` to `loop_2` and `loop_in_0` to `loop_in_2`, which `checks/margin.tcl ... -as pm_in ...` reads | `phase_margin`, `input_phase_margin` |
+| `benches/loop.tcl` with `benches/loop.sp` | the integrator with `mim_4x4` as Cf and an nfet reset switch, states 0 to 3 set by a DC servo, and `inbuf` with the Randles model on IN, at electrode currents of -50, 0 and +50 nA; `vint_off_mv` (VINT from its level; the deck quits with an error past 10 mV), `in_off_mv` (IN from VWE; past 20 mV), `stepped_ops` (operating points of the measuring run that needed stepping), and both loop gains by Tian's probe into `loop_0` to `loop_2` and `loop_in_0` to `loop_in_2`, which the script passes to `checks/margin.tcl ... -as pm_in ...` | `phase_margin`, `input_phase_margin` |
 
 The buffer's outputs go to N in states 1 to 3 and to the dump node at VAGND in state 0, and 50 fF on N stands in for the steering switches. The test "opamp: crossover" compares the crossover of the loop at state 2 with GBW Cf / (Cf + C_N) from the operating point and the capacitances of the same circuit.
+
+Every ac analysis solves its operating point again, and from the kit's initial guess Newton's method does not reach the operating point of these amplifiers, whose nodes are fed by currents of tens of nA. So the loop bench is a script, `benches/loop.tcl`, which runs `benches/loop.sp` twice: first for the operating point at no electrode current alone, by source stepping, writing its node voltages with ngspice's `wrnodev`; then for the measurement, with those voltages as `.nodeset` lines, from which every operating point converges in a few Newton iterations (relative tolerance 1e-4, KLU solver). A run whose log shows ngspice's transient fallback (the end of a 10 us transient taken as the operating point) fails, as does a point with VINT or IN off its level. The causes, the figures before and after at every point and the times are in the report "Loop bench without gmin stepping".
 
 The extraction renumbers every device, so the `op` bench is a script, `benches/op.tcl`, which signoff runs with the netlist of each run (`command` with `cell = "opamp"` in `signoff/channel.toml`). It reads the schematic's subcircuits or the flat extracted cell, finds every MOS with a diffusion end on one of the amplifier's signal nets (INN, INP, OUT, IBIAS, TAIL, DA, DB, CZ) that is not diode-connected and not a dummy, and writes those devices' probes into the deck `benches/op.sp` at its marked lines. That is the drain-side gate of every unit that must saturate, 21 devices of the amplifier, where the former deck read one named device of each group.
 
@@ -333,7 +335,7 @@ Every argument is checked before a file is read. The script fails on no argument
 | `primitives/` | reference size table, size sweep, the Magic build script and `plan.tcl`, which reads the tables for `make` before Magic starts |
 | `scripts/` | random size-table draw, table of the MOS model limits, design-point study and its inputs, and the layout picture of a built GDS (`scripts/render_layout.py`) |
 | `checks/` | layout checks of the built cells and blocks (`checks/layout.py`), read from `build/ext` and `build/gds`, the phase margin of loop-gain files (`checks/margin.tcl`), and the input buffer's INL share (`checks/inl_share.tcl`) and frame settling (`checks/settling.tcl`) |
-| `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows, and `benches/op.tcl`, which writes the op bench's deck for each netlist |
+| `benches/` | ngspice decks, one for each bench of the specification or of the project's own rows, and the scripts `benches/op.tcl`, `benches/inbuf_dc.tcl` and `benches/loop.tcl`, which write their benches' decks for each netlist and run them |
 | `lef/` | committed LEF views, equal to the built ones |
 | `signoff/` | sign-off configurations (`table.toml` for a table of one's own), the locked limits and corners, the pending list |
 | `tests/` | own tests (`tests/run.tcl`), test inputs in `tests/cases/` |
