@@ -52,6 +52,7 @@ print sat_margin_mv
 alter iin dc = 0
 op
 let vos_mv = (v(in) - v(we)) * 1000
+let vos_abs_mv = abs(vos_mv)
 let ib = -i(vout) - i(vrct)
 let ib_na = ib * 1e9
 let twin_na = i(vtwin) * 1e9
@@ -59,6 +60,7 @@ let ib_diff_pct = (i(vtwin) / ib - 1) * 100
 let ib_match_pct = abs(ib_diff_pct)
 let idd_ua = -i(vdd) * 1e6
 print vos_mv
+print vos_abs_mv
 print ib_na
 print twin_na
 print ib_diff_pct

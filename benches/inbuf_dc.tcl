@@ -13,7 +13,7 @@ namespace eval inbuf_dc {
     # end must saturate: the fold, the cascodes, the common-gate device, IB
     # and its twin, and the copy that feeds P0
     variable signals {TAIL FL FR X GATE OUT IN TWIN N0 P0}
-    variable figures {sat_margin_mv vos_mv ib_na twin_na ib_diff_pct ib_match_pct idd_ua}
+    variable figures {sat_margin_mv vos_mv vos_abs_mv ib_na twin_na ib_diff_pct ib_match_pct idd_ua}
 }
 
 proc inbuf_dc::main {} {

@@ -75,7 +75,9 @@ that made each figure; a part that is not built has none.
 IB, the offset current drawn through the input buffer's common-gate device and
 returned by its matched twin, is 300 nA nominal in the plan, 225 nA at ss_cold
 with res high. The offset current IOS, from the twin's mismatch and the buffer
-amplifier's offset through Rct, is bounded by 2.5 nA.
+amplifier's offset through Rct, is bounded by 2.5 nA. The built buffer gives
+about 24 to 27 nA at three sigma (report "Input buffer offset"), which leaves the
+frame at ss_cold 39.7 us short.
 
 .. list-table:: Supply budget (8 uA limit, shared bias excluded; nominal bias of 20 nA)
    :header-rows: 1
@@ -338,7 +340,8 @@ twin sources IB into TWIN, so that OUT and TWIN together deliver IIN. The
 figures of its first design on schematic, the offset that misses its row, the
 bias spread and the supply against the plan are in the report "Input buffer on
 schematic"; the present design, its layout and its figures on extraction are
-in the report "Layout of the input buffer".
+in the report "Layout of the input buffer", and the parts of its offset in the
+report "Input buffer offset".
 
 .. list-table::
    :header-rows: 1

@@ -629,3 +629,57 @@ second run starting from the first run's node voltages as nodesets
      - relative tolerance 1e-4 in the measuring run
      - the comparison above, against source stepping at 1e-3
      - met
+
+Input buffer offset
+-------------------
+
+The offset of the input buffer was measured on the built block and traced to its
+top mirror (report "Input buffer offset"). The findings of the plan's review of
+the fix stand as below; the three attempts and the trim are not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 28 18
+
+   * - finding
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - 26, the buffer amplifier's offset has no way to 0.33 mV sigma
+     - high
+     - offset taken in the fast amplifier, the systematic part held to
+       0.3 mV at every CI corner, a trim acquired at power-up as the
+       further route
+     - rows ``inbuf_offset`` and ``inbuf_offset_systematic``; the frame
+       and swing at three sigma by the design-point study
+     - open: 7.21 mV sigma and -1.62 to 5.43 mV systematic on the
+       extraction; the top mirror carries the systematic part (an exact
+       copy leaves 0.014 mV) and about 4.7 mV of the sigma; cascoded and
+       degenerated top mirrors on the schematic left 0.7 to 2.0 mV and
+       -1.2 to 0.3 mV; at three sigma the frame margin at ss_cold is -39.7
+       us and the swing -0.19 V (``design:frame_three_sigma`` pending)
+   * - 28, a nulling path that follows the signal turns the fast loop's
+       gain error into a settling error through Rct
+     - high
+     - no path follows the signal during conversions
+     - ``settling`` at Cdl = 100 pF with Rct = 1 Mohm (not yet a point of
+       the row)
+     - the buffer has no nulling path; the row's new point is not built
+   * - 29, a large pair on IN breaks the input loop at Rs = 10 kohm
+     - high
+     - a large pair senses IN through about 1 Mohm of res_xhigh_po
+     - ``input_phase_margin`` with the pair in place
+     - not applicable yet: the buffer has no large pair
+   * - 30, a trim that starts anywhere in its range holds the channel off
+     - medium
+     - an acquisition window after power-up, a clamped range and a row of
+       its start-up
+     - row ``inbuf_trim_startup`` if a trim is used
+     - not applicable yet: no trim is built
+   * - 31, an integrating trim node missing from the area budget
+     - medium
+     - no slow integrating null; a trim's gm from a divided bias or a held
+       current, in the area and device tables
+     - channel area; the device count of the extracted buffer
+     - not applicable yet: no trim is built

@@ -274,11 +274,11 @@ The extraction renumbers every device, so the `op` bench is a script, `benches/o
 
 ## Input buffer
 
-`blocks/inbuf/inbuf.spice` is the schematic of the input buffer `inbuf` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS): a folded-cascode buffer amplifier from `quad_p_fast`, `mirror_plvt_top` and the `device_*` cells of the size table, the common-gate device `device_n_cg`, and IB with its twin from `string_p_ib`, `string_n_ib` and `device_p_narrow`. SENSE is tied to IN in the channel. The sizes are in the block rules (`doc/blocks.rst`), the figures in the reports "Input buffer on schematic" and "Settling at Rs = 10 kohm".
+`blocks/inbuf/inbuf.spice` is the schematic of the input buffer `inbuf` (ports IN, SENSE, VWE, OUT, TWIN, IBIAS, VDD, VSS): a folded-cascode buffer amplifier from `quad_p_fast`, `mirror_plvt_top` and the `device_*` cells of the size table, the common-gate device `device_n_cg`, and IB with its twin from `string_p_ib`, `string_n_ib` and `device_p_narrow`. SENSE is tied to IN in the channel. The sizes are in the block rules (`doc/blocks.rst`), the figures in the reports "Input buffer on schematic" and "Settling at Rs = 10 kohm", and the offset's parts, the frame at three sigma and trials of the top mirror in the report "Input buffer offset" (`sh runs/inbuf_offset/run.sh VARIANT` runs a trial).
 
 | bench | prints | row |
 |---|---|---|
-| `benches/inbuf_dc.tcl` with `benches/inbuf_dc.sp` | the smallest saturation margin at -50, 0 and +50 nA over the devices found by their nets, `vos_mv`, `ib_na`, `twin_na`, `ib_diff_pct`, `ib_match_pct`, `idd_ua`, and the delivered current over 17 electrode currents into `inbuf_dc`, which the script passes to `checks/inl_share.tcl` | `inbuf_inl_share`, `ib_match`, `ib_sigma` and `inbuf_offset` (40 samples) |
+| `benches/inbuf_dc.tcl` with `benches/inbuf_dc.sp` | the smallest saturation margin at -50, 0 and +50 nA over the devices found by their nets, `vos_mv`, `vos_abs_mv`, `ib_na`, `twin_na`, `ib_diff_pct`, `ib_match_pct`, `idd_ua`, and the delivered current over 17 electrode currents into `inbuf_dc`, which the script passes to `checks/inl_share.tcl` | `inbuf_inl_share`, `ib_match`, `ib_sigma`, `inbuf_offset` (40 samples) and `inbuf_offset_systematic` |
 | `benches/settling.sp` | the error current after a step from -50 to +50 nA and back, in LSB per second, into `settle_up` and `settle_down`, which `checks/settling.tcl` integrates over the t1 of the frames that start 200 us after each step | `settling` (Rs = 275 ohm), `settling_rs10k` (Rs = 10 kohm, out of reach) |
 
 `sh runs/settling_rs10k/run.sh` runs the settling trials of the report on a buffer variant. Its variants and `runs/settling_rs10k/strings.spice` keep the strings of the schematic of their commit, and `runs/settling_rs10k/attempt1.md` to `attempt3.md` are the records of the three attempts that `out_of_reach` of the row names.

@@ -71,7 +71,7 @@ The one source stepping left is the first run's, whose cause is the one above.
 | the same point by `taskset -c 0,1 signoff sim signoff/channel.toml loop --corner tt --at ...`, extracted (signoff extracts the cells each time), two runs | 17.5, 17.7 s | 8.2, 9.3 s |
 | the same, `--schematic` | 10.8, 11.7 s | 4.2, 4.4 s |
 | the whole loop bench, `signoff sim signoff/channel.toml loop` on eight cores, with other work on the machine | 6 min 39 s wall, 49.2 min CPU | 1 min 52 s wall, 11.8 min CPU |
-| spec check of `signoff/channel.toml` in `.ci/run` on two cores | 1719 s (commit 19412e9) | see below |
+| spec check of `signoff/channel.toml` in `.ci/run` on two cores | 1719 s (commit 19412e9) | 635 s (commit 4734531) |
 
 ## CI wall times on two cores
 
@@ -81,6 +81,7 @@ A fresh clone of main, `env -i PATH=$PATH CI=true`, `taskset -c 0,1 .ci/run`, ex
 |---|---|---|---|
 | e5a1844 | 40 min 07 s | 1681 s | 371 s |
 | 19412e9 | 40 min 46 s | 1719 s | 380 s |
+| 4734531 (this change) | 23 min 57 s | 635 s | 396 s |
 
 ## Tests
 
