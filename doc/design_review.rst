@@ -657,8 +657,11 @@ the fix stand as below; the three attempts and the trim are not made yet.
        extraction; the top mirror carries the systematic part (an exact
        copy leaves 0.014 mV) and about 4.7 mV of the sigma; cascoded and
        degenerated top mirrors on the schematic left 0.7 to 2.0 mV and
-       -1.2 to 0.3 mV; at three sigma the frame margin at ss_cold is -39.7
-       us and the swing -0.19 V (``design:frame_three_sigma`` pending)
+       -1.2 to 0.3 mV; a trim acquired at power-up reaches 0.301 mV sigma
+       and -0.054 to 0.213 mV in its acquired state but latches from power-up
+       and droops 23 mV/s (three attempts in the report); at three sigma the
+       frame margin at ss_cold is -39.7 us and the swing -0.19 V
+       (``design:frame_three_sigma`` pending)
    * - 28, a nulling path that follows the signal turns the fast loop's
        gain error into a settling error through Rct
      - high
@@ -676,7 +679,8 @@ the fix stand as below; the three attempts and the trim are not made yet.
      - an acquisition window after power-up, a clamped range and a row of
        its start-up
      - row ``inbuf_trim_startup`` if a trim is used
-     - not applicable yet: no trim is built
+     - open: the trim of attempt 3 (schematic only) latches from power-up
+       with IN 274 mV off VWE at tt; the row waits for a trim in the block
    * - 31, an integrating trim node missing from the area budget
      - medium
      - no slow integrating null; a trim's gm from a divided bias or a held

@@ -1,19 +1,22 @@
 #!/bin/sh
-# sh runs/inbuf_offset/run.sh VARIANT
+# sh runs/inbuf_offset/run.sh VARIANT [RUNS]
 # IN - VWE of the input buffer at zero electrode current with Rct = 1 Mohm on IN, at each
 # run folder of `signoff sim signoff/channel.toml inbuf_dc --schematic --samples 40` (run
-# that first; it leaves a header and the schematic netlists in every folder), with the
-# top mirror's line of inbuf replaced by the lines of runs/inbuf_offset/VARIANT.spice
-# (base keeps it); prints the corners, then the mean and sigma of the samples
+# that first; it leaves a header and the schematic netlists in every folder), or of the
+# folder RUNS that another configuration's run left, with the top mirror's line of inbuf
+# replaced by the lines of runs/inbuf_offset/VARIANT.spice (base keeps it); prints the
+# corners, then the mean and sigma of the samples. The operating points are found by
+# source stepping alone, which also solves the variants on which inbuf_dc's dynamic gmin
+# stepping overflows.
 set -e
 variant=$1
-runs=build/signoff/channel-ci.sim.inbuf_dc/spec/inbuf_dc
+runs=${2:-build/signoff/channel-ci.sim.inbuf_dc/spec/inbuf_dc}
 fragment=runs/inbuf_offset/$variant.spice
 if [ -z "$variant" ] || [ ! -f "$fragment" ] || [ ! -d "$runs" ]; then
     echo "usage: sh runs/inbuf_offset/run.sh VARIANT, after signoff sim ... inbuf_dc --schematic --samples 40" >&2
     exit 2
 fi
-out=build/inbuf_offset/$variant
+out=build/inbuf_offset/$variant-$(echo "$runs" | cut -d/ -f3)
 rm -rf "$out"
 mkdir -p "$out"
 for folder in "$runs"/*; do

@@ -1,6 +1,6 @@
 # Input buffer offset
 
-The input buffer's offset (IN against VWE at zero electrode current, Rct = 1 Mohm on IN) is the largest open figure of the buffer. This report measures its two parts on the built buffer, finds where they come from, computes what the offset current at three sigma does to the frame and the integrator's swing, and records trials of the top mirror on the schematic. None of the trials is in the block, and two of the three attempts that the offset rows need are recorded. The parent commit is 4734531.
+The input buffer's offset (IN against VWE at zero electrode current, Rct = 1 Mohm on IN) is the largest open figure of the buffer. This report measures its two parts on the built buffer, finds where they come from, computes what the offset current at three sigma does to the frame and the integrator's swing, and records trials of the top mirror on the schematic. None of the trials is in the block, and the three attempts that the offset rows need are recorded on the schematic. The parent commit is 4734531.
 
 ## The buffer as built
 
@@ -46,8 +46,17 @@ All figures in mV. The cascodes remove the drain difference at tt and the cold c
 
 ## Attempts
 
-Two of the three attempts that the plan asks for are recorded with the figures of a block (offset sigma over 40 samples, the systematic part at the CI corners, the least input margin of the loop bench, the settling at Rs = 275 ohm and the supply), on the schematic: source degeneration of the top mirror with `res_xhigh` cells (`runs/inbuf_offset/attempt1.md`, best sigma 2.06 mV, systematic -1.23 to 0.30 mV, input margin down to 40.5 degrees) and a wide-swing cascoded top mirror (`runs/inbuf_offset/attempt2.md`, systematic -0.16 to 1.57 mV, sigma 5.86 mV, input margin down to 20.6 degrees). Neither goes into the block. Both raise the buffer's gain enough to cut the settling at Rs = 10 kohm from 12.66 LSB to 5.9 and 1.7 LSB on the schematic, which bears on the out-of-reach row `settling_rs10k`.
+The three attempts are recorded with the figures of a block (offset sigma over 40 samples, the systematic part at the CI corners, the least input margin of the loop bench, the settling at Rs = 275 ohm and the supply), on the schematic:
+
+| attempt | record | systematic (mV) | sigma (mV) | least input margin (deg) | settling at 275 ohm (LSB) |
+|---|---|---|---|---|---|
+| as built | this report | -1.62 to 5.43 | 4.95 | 51.6 | 0.172 |
+| 1, degenerated top mirror | `runs/inbuf_offset/attempt1.md` | -1.23 to 0.30 | 2.06 | 40.5 | 0.0003 |
+| 2, wide-swing cascoded top mirror | `runs/inbuf_offset/attempt2.md` | -0.16 to 1.57 | 5.86 | 20.6 | 0.0002 |
+| 3, trim acquired at power-up and held | `runs/inbuf_offset/attempt3.md` | -0.054 to 0.213 acquired | 0.301 acquired | 47.4 (72 points unsolved) | 1.36 to 1.90 |
+
+None goes into the block. Attempt 3 meets both offset rows in the acquired state, which makes the trim the route to take further, but its acquisition latches from power-up, its hold droops by about 23 mV a second at tt, and its operating points do not solve at many points. Attempts 1 and 2 raise the buffer's gain enough to cut the settling at Rs = 10 kohm from 12.66 LSB to 5.9 and 1.7 LSB on the schematic, which bears on the out-of-reach row `settling_rs10k`.
 
 ## What is not done
 
-The third attempt, a trim acquired at power-up and held with its row `inbuf_trim_startup`, is not made, and no library cell exists yet for either trial. The rows `inbuf_offset` and `inbuf_offset_systematic` and the study item `design:frame_three_sigma` stay on the pending list with today's figures.
+The trim's preset and clamp, a hold without the droop, the row `inbuf_trim_startup`, a library cell for the precise amplifier and the trim, and the layout of any of it are not made. The rows `inbuf_offset` and `inbuf_offset_systematic` and the study item `design:frame_three_sigma` stay on the pending list with the built buffer's figures, because a row is judged on the block's extraction.
