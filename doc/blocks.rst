@@ -446,7 +446,8 @@ empty.
    * - VWE
      - input
      - lower edge
-     - the working electrode's set voltage (the quad's GA side)
+     - the working electrode's set voltage, 0.50 V, at which every figure
+       of this block is measured (the quad's GA side)
    * - OUT
      - output
      - lower edge

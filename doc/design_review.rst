@@ -580,6 +580,12 @@ the block's device count.
        string mirrors and 14 in P0; the loop bench took 553 s at tt on
        one core with both blocks extracted, against 290 s with the
        amplifier alone
+   * - the documents gave no value for VWE, and near VAGND the buffer
+       no longer holds IN at VWE
+     - medium
+     - the port table of ``inbuf`` names 0.50 V
+     - every bench holds VWE at 0.50 V
+     - met in the block rules
 
 Loop bench without gmin stepping
 --------------------------------
